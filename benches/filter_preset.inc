@@ -1,7 +1,10 @@
 * Filter preset from the z-domain steady state
-* Replaced after the first operating point by the circuit's own levels
-.param vcmo_ic=0.6 vcmi_ic=0.4
-.param vcb_a=0.5 vcb_b=0.5 vcb_d=0.5 vcb_e=0.5 vcb_f=0.5 vcb_g=0.5
+* Reference levels of the divider (vdd/2 and vdd/4), and the level that each
+* CMFB control node settles to. The latter was read from the ota_loop operating
+* point at tt, ss_cold and ff_hot (0.743, 0.596 and 0.890 V) and lies on one
+* line in vdd within 1 mV. An error here only shifts the output common mode
+* for the first few clocks, until the switched-capacitor CMFB has refreshed.
+.param vcmo_ic={vdd/2} vcmi_ic={vdd/4} cmc_ic={0.743+1.225*(vdd-1.2)}
 
 * filter states one clock before the start, from the z-domain steady state
 .ic v(xdut.x1p)={vcmo_ic+x1_0/2} v(xdut.x1n)={vcmo_ic-x1_0/2}
@@ -13,32 +16,11 @@
 .ic v(xdut.sap)={vcmi_ic} v(xdut.san)={vcmi_ic} v(xdut.sbp)={vcmi_ic} v(xdut.sbn)={vcmi_ic}
 .ic v(xdut.sdp)={vcmi_ic} v(xdut.sdn)={vcmi_ic} v(xdut.sep)={vcmi_ic} v(xdut.sen)={vcmi_ic}
 .ic v(xdut.sfp)={vcmi_ic} v(xdut.sfn)={vcmi_ic} v(xdut.sgp)={vcmi_ic} v(xdut.sgn)={vcmi_ic}
-.ic v(xdut.cmca)={vcb_a} v(xdut.cmcb)={vcb_b} v(xdut.cmcd)={vcb_d}
-.ic v(xdut.cmce)={vcb_e} v(xdut.cmcf)={vcb_f} v(xdut.cmcg)={vcb_g}
+.ic v(xdut.cmca)={cmc_ic} v(xdut.cmcb)={cmc_ic} v(xdut.cmcd)={cmc_ic}
+.ic v(xdut.cmce)={cmc_ic} v(xdut.cmcf)={cmc_ic} v(xdut.cmcg)={cmc_ic}
 
 * The ping-pong capacitor that holds vin(-1) is the one that transfers when
-* q is low, so q starts high.
-.ic v(xdut.q)={vdd}
+* q is low, so q starts high: net5 is the slave node of the kit flip-flop.
+.ic v(xdut.xclk.xff.net5)={vdd}
 .ic v(xdut.xfilt.a1xtp)={vcmi_ic} v(xdut.xfilt.a1xtn)={vcmi_ic}
 .ic v(xdut.xfilt.a1xbp)={vdd/2-vin_0/2} v(xdut.xfilt.a1xbn)={vdd/2+vin_0/2}
-
-.control
-op
-let lvcmo = v(xdut.vcmo)
-let lvcmi = v(xdut.vcmi)
-let la = v(xdut.xfilt.xa.vcb)
-let lb = v(xdut.xfilt.xb.vcb)
-let ld = v(xdut.xfilt.xd.vcb)
-let le = v(xdut.xfilt.xe.vcb)
-let lf = v(xdut.xfilt.xf.vcb)
-let lg = v(xdut.xfilt.xg.vcb)
-alterparam vcmo_ic = $&lvcmo
-alterparam vcmi_ic = $&lvcmi
-alterparam vcb_a = $&la
-alterparam vcb_b = $&lb
-alterparam vcb_d = $&ld
-alterparam vcb_e = $&le
-alterparam vcb_f = $&lf
-alterparam vcb_g = $&lg
-reset
-.endc
