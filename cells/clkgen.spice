@@ -12,17 +12,15 @@ xe2 e2 clkd g1 vdd vss sg13g2_nor2_1
 xeb1 eb1 e1 vdd vss sg13g2_buf_4  $ fans out to the drivers and four NAND inputs
 xeb2 eb2 e2 vdd vss sg13g2_buf_4
 
-* early to late delay, five gates of 0.34 to 0.5 ns
-xde1a de1a e1 vdd vss sg13g2_dlygate4sd3_1
-xde1b de1b de1a vdd vss sg13g2_dlygate4sd3_1
-xde1c de1c de1b vdd vss sg13g2_dlygate4sd3_1
-xde1d de1d de1c vdd vss sg13g2_dlygate4sd3_1
-xde1e de1e de1d vdd vss sg13g2_dlygate4sd3_1
-xde2a de2a e2 vdd vss sg13g2_dlygate4sd3_1
-xde2b de2b de2a vdd vss sg13g2_dlygate4sd3_1
-xde2c de2c de2b vdd vss sg13g2_dlygate4sd3_1
-xde2d de2d de2c vdd vss sg13g2_dlygate4sd3_1
-xde2e de2e de2d vdd vss sg13g2_dlygate4sd3_1
+* early to late delay, one RC stage each
+xd1a d1a e1 vdd vss sg13g2_inv_1
+xd1r d1a d1r vss rppd w=0.5u l=19u b=0  $ 10 kOhm and 225 fF, about 1.7 ns at tt
+xd1c d1r vss cap_cmim w=7u l=21u
+xd1b de1e d1r vdd vss sg13g2_inv_1
+xd2a d2a e2 vdd vss sg13g2_inv_1
+xd2r d2a d2r vss rppd w=0.5u l=19u b=0
+xd2c d2r vss cap_cmim w=7u l=21u
+xd2b de2e d2r vdd vss sg13g2_inv_1
 
 * late cores rise with the early ones and fall after the delay
 xl1n l1n e1 de1e vdd vss sg13g2_nor2_1
@@ -30,29 +28,17 @@ xl2n l2n e2 de2e vdd vss sg13g2_nor2_1
 xh1 h1 l1n vdd vss sg13g2_inv_4  $ active-high late core for drivers and NANDs
 xh2 h2 l2n vdd vss sg13g2_inv_4
 
-* gap delay, eleven gates after the loaded late phase, 3.7 ns at ff_hot
-xg1a g1a p1 vdd vss sg13g2_dlygate4sd3_1
-xg1b g1b g1a vdd vss sg13g2_dlygate4sd3_1
-xg1c g1c g1b vdd vss sg13g2_dlygate4sd3_1
-xg1d g1d g1c vdd vss sg13g2_dlygate4sd3_1
-xg1e g1e g1d vdd vss sg13g2_dlygate4sd3_1
-xg1f g1f g1e vdd vss sg13g2_dlygate4sd3_1
-xg1g g1g g1f vdd vss sg13g2_dlygate4sd3_1
-xg1h g1h g1g vdd vss sg13g2_dlygate4sd3_1
-xg1i g1i g1h vdd vss sg13g2_dlygate4sd3_1
-xg1j g1j g1i vdd vss sg13g2_dlygate4sd3_1
-xg1k g1 g1j vdd vss sg13g2_dlygate4sd3_1
-xg2a g2a p2 vdd vss sg13g2_dlygate4sd3_1
-xg2b g2b g2a vdd vss sg13g2_dlygate4sd3_1
-xg2c g2c g2b vdd vss sg13g2_dlygate4sd3_1
-xg2d g2d g2c vdd vss sg13g2_dlygate4sd3_1
-xg2e g2e g2d vdd vss sg13g2_dlygate4sd3_1
-xg2f g2f g2e vdd vss sg13g2_dlygate4sd3_1
-xg2g g2g g2f vdd vss sg13g2_dlygate4sd3_1
-xg2h g2h g2g vdd vss sg13g2_dlygate4sd3_1
-xg2i g2i g2h vdd vss sg13g2_dlygate4sd3_1
-xg2j g2j g2i vdd vss sg13g2_dlygate4sd3_1
-xg2k g2 g2j vdd vss sg13g2_dlygate4sd3_1
+* Gap delay after the loaded late phase, one RC stage each. A passive RC
+* spreads less over corners than a chain of delay gates and gives the
+* simulator two edges to follow instead of forty.
+xg1a g1a p1 vdd vss sg13g2_inv_1
+xg1r g1a g1r vss rppd w=0.5u l=38u b=0  $ 20 kOhm and 300 fF, 3 ns or more at ff_hot
+xg1c g1r vss cap_cmim w=7u l=28u
+xg1b g1 g1r vdd vss sg13g2_inv_1
+xg2a g2a p2 vdd vss sg13g2_inv_1
+xg2r g2a g2r vss rppd w=0.5u l=38u b=0
+xg2c g2r vss cap_cmim w=7u l=28u
+xg2b g2 g2r vdd vss sg13g2_inv_1
 
 * main phase drivers, about 40 gates each
 xp1en p1en eb1 vdd vss sg13g2_inv_4

@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a failure met while the design was built, with its cause and the fix.
+
+## OTAs and common-mode feedback
+
+- **Plain folded cascode stayed near 60 dB.** NMOS gm/gds is only 15 to 40 even at long L, so the cascode reached 56 to 63 dB. The NMOS cascodes are now gain-boosted.
+- **Boost amplifier ran out of range.** A five-transistor boost amplifier could not drive the cascode gate (fold node plus vgs) at ss_cold and 1.08 V. It was replaced by a current-mirror amplifier whose output swings near both rails.
+- **Boost loop above the fold pole.** The boost loop crossed over above the fold-node pole, so the loop gain peaked near 300 MHz and the strong OTA's hold-phase margin was -46 degrees. Capacitors on the cascode gates moved the boost crossover down.
+- **Hidden ringing from a mirror pole.** Long-L boost mirrors put a pole near 24 MHz, which gave 50 MHz ringing of 4% in the step response although the ac margin read 72 degrees. The push mirror now uses short L, only the pull-down mirror has L = 2 um, and the boost crossover is about 25 MHz.
+- **Gate leakage moved bench-biased nodes.** At ff_hot, gate leakage shifted nodes biased through 1 GOhm by up to 115 mV. The loop testbenches now drive those nodes through 10 MOhm from a servo that holds the circuit's own DC law, whose pole stays far below the crossover.
+- **Inner servo loop.** A servo that sensed the driver side of the loop probe formed an inner loop with a 400 kHz resonance. It now senses the load side.
+- **Low cascode margin at ff and 1.08 V.** There the bias current is about 1.8 times its typical value, so cascode margins fell to 33 to 42 mV and the gain to 65 to 69 dB. Wider cascodes, PMOS current sources at L = 1 um and rebalanced cascode and fold references brought the gain to 70.5 dB.
+- **Light OTA slewed too slowly.** With 7.5 uA branches the light OTA could not follow its steps at ss_cold. It now has 10 uA branches and a 30 uA tail, so it draws 70 uA against a budget of 60 uA.
+
+## Bias
+
+- **Start-up lagged a fast ramp.** On the 100 ns ramp at ss_cold the start-up node lagged the supply, and the reference reached only 0.14 uA at the end of the ramp. A 75 fF capacitor from vdd to the start-up node fixed it.
+- **A deeper weak-inversion core did not narrow the spread.** The corner spread of the reference comes from the resistor corner and temperature, so the change was reverted.
+
+## Switches and clocks
+
+- **Switch resistance at ss_cold.** An 8u/24u gate with its PMOS well on vdd reached 6.7 kOhm at vdd/2, because both devices sit near threshold there. The PMOS well is now tied to the switch terminal `a`, and the gate is 16u/40u (1.26 kOhm).
+- **Switch sized for the wrong branch.** Sizes chosen for 12 units gave a 2.6 ns time constant on the chosen set's 17-unit E1. The 16u/40u gate gives 1.76 ns.
+- **Gap margin at ff_hot.** Ten delay gates gave a non-overlap gap of 3.29 ns. Eleven give 3.62 ns.
+- **Qualifier edge.** Clocked from the unloaded late core, q changed 30 ps before p2 fell. It is now clocked from the inverse of p2 and changes 0.26 to 0.66 ns after it.
+
+## Whole macro
+
+- **Operating point of the whole macro.** A plain operating point parks every summing node and CMFB control node near 0 V, and source stepping then took minutes. The tone testbenches preset those nodes, the filter states and the ping-pong charge with `.ic` from the z-domain steady state.
+- **d_cosim cannot be reset.** A first operating point followed by `alterparam` and `reset` left Icarus stopped ("This VVP simulation has already run"). The presets therefore take the divider levels from the design (vdd/2 and vdd/4) and no circuit is reset.
+- **Whole-macro transient too slow.** At reltol 1e-4 with a 1 ns step limit one microsecond of the macro took six minutes. reltol 1e-3, the KLU solver and a 5 ns step limit took 300 ns from 188 s to 12 s.
