@@ -35,7 +35,7 @@ build/ratio/cap_array.spice: shimmer/ladder.py shimmer/ratio_search.py shimmer/c
 
 # Compile the trim controller for d_cosim
 rtl:
-	bash tools/build_rtl.sh build/rtl
+	bash tools/build_rtl.sh
 
 # Write the steady-state presets of the chain and reject testbenches
 presets: build/ratio/cap_array.spice

@@ -32,7 +32,7 @@ xlr ready_b ready vdd 0 sg13g2_inv_1
 
 .control
 save v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(sp) v(sn)
-tran 5n 12.6u
+tran 2n 6.1u
 wrdata reject.dat v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(sp) v(sn)
 .endc
 .end

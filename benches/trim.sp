@@ -15,19 +15,23 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * 4 MHz clock through a kit buffer
 vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n {tclk/2-1n} {tclk})
 xbclk clk clk_src vdd 0 sg13g2_buf_2
-xcg vdd 0 clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b q p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b
-+ p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b pc clkgen
+
+* slicer clock pc and controller clock p2 from the clock generator
+xclk vdd 0 clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b q p1q p1q_b p1qe p1qe_b p1nq p1nq_b
++ p1nqe p1nqe_b p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b pc clkgen
 
 * references
 xbias vdd 0 ib_a ib_b ib_d ib_e ib_f ib_g ib_trim bias
 xvref vdd 0 vcmo vcmi vref
+* unused bias outputs
 vib ib_b 0 0
 vid ib_d 0 0
 vie ib_e 0 0
 vif ib_f 0 0
 vig ib_g 0 0
 
-* reset released at trst, asserted again at tpre for the untrimmed offset
+* Reset is released 3 us after the supply ramp and asserted again at tpre-1u for the
+* untrimmed offset. v_ib_rst and v_ib_end show whether the bias had settled by then.
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd} {tpre-1u} {vdd} {tpre-1u+1n} 0)
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 
@@ -45,8 +49,9 @@ cdn inn 0 1p
 xsl vdd 0 inp inn vcmo pc cal cal_b ib_trim code0 code1 code2 code3 code4 half dec slicer
 xtc vdd 0 p2 rst_n dec code0 code1 code2 code3 code4 half cal cal_b ready wake trim_ctrl_cosim
 
-* Second latch and DAC for step and range. It ramps up through its threshold at code
-* 00000, then down through it at code 11111 with the half step on.
+* Second latch and DAC for step and range, with its own mismatch draw. It ramps up
+* through its threshold at code 00000, then down through it at code 11111 with the half
+* step on, which spans 31.5 steps.
 vcp csp cm pwl(0 0 {tchar} 5m {tchar+10u} 45m {tchar+10.25u} -5m {tchar+20.25u} -45m)
 vcn csn cm pwl(0 0 {tchar} -5m {tchar+10u} -45m {tchar+10.25u} 5m {tchar+20.25u} 45m)
 rcp csp cinp 20k
@@ -60,6 +65,10 @@ xdacc vdd 0 ib_a ccode ccode ccode ccode ccode ccode ctrp ctrn trimdac
 
 .option method=gear reltol=1e-3
 .tran 20n {tpre+5.25u}
+
+* bias at reset release and after the trim
+.meas tran v_ib_rst find v(ib_trim) at={trst}
+.meas tran v_ib_end find v(ib_trim) at={tpost}
 
 * trim time
 .meas tran t_ready when v(ready)='vdd/2' rise=1

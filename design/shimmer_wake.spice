@@ -29,7 +29,7 @@ xfilt vdd vss vinp vinn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
 
 * slicer and trim
 xsl vdd vss x5p x5n vcmo pc cal cal_b ib_trim t0 t1 t2 t3 t4 th dec slicer
-xtc vdd vss clk rst_n dec t0 t1 t2 t3 t4 th cal cal_b ready wake trim_ctrl_cosim
+xtc vdd vss p2 rst_n dec t0 t1 t2 t3 t4 th cal cal_b ready wake trim_ctrl_cosim
 
 * Estimated clock wire loads. A main phase runs along both halves of the
 * array (about 600 um of Metal3 at 0.08 fF/um), a qualified phase only to A.
