@@ -50,7 +50,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - R8
      - In a frozen clock phase every summing node and CMFB control node touches only capacitors and gates, so the operating point parks them near 0 V.
      - moderate
-     - The filter brings its summing and control nodes out as ports, and the stab testbench ties each to its reference through 1 GOhm.
+     - The filter brings its summing and control nodes out as ports, and the stab testbench ties each through 10 MOhm to a servo that holds the DC law. 1 GOhm was tried first, but gate leakage of the wide input pairs moved those nodes by hundreds of mV.
      - stab testbench prints the operating point of each OTA
    * - R9
      - A 40% duty cycle leaves 90 ns of phase.

@@ -38,10 +38,12 @@ def preset(counts, tones, k=-1):
 
 
 def settle_preset(counts, swing=0.3, input_limit=0.1):
-    """States and a DC input for which one clock moves every integrator output as far as the swing allows.
+    """States and a DC input for which one clock moves every integrator output by a comparable step.
 
-    For each sign pattern of the six steps a linear program maximises the
-    smallest step, with every state inside +-swing before and after.
+    For each sign pattern of the six steps, a first linear program finds the
+    largest step that all six can reach with every state inside +-swing
+    before and after. A second one keeps that floor and makes the largest
+    step as small as it can, so that no output mostly slews.
     """
     from scipy.optimize import linprog
 
@@ -52,33 +54,50 @@ def settle_preset(counts, swing=0.3, input_limit=0.1):
         unit[k] = 1.0
         columns.append(ladder.step(ratios, unit[:6], unit[6], unit[6]) - unit[:6])
     move = np.array(columns).T
-    best = None
-    for pattern in range(64):
-        signs = np.array([1 if pattern >> k & 1 else -1 for k in range(6)])
-        # variables: six states, the input, the smallest step t; maximise t
+    bounds = [(-swing, swing)] * 6 + [(-input_limit, input_limit), (0, None)]
+
+    def solve(signs, floor=None):
+        # variables: six states, the input, and t (the floor, or the ceiling once the floor is fixed)
         cost = np.zeros(8)
-        cost[7] = -1
+        cost[7] = -1 if floor is None else 1
         rows, limits = [], []
         for k in range(6):
             row = np.zeros(8)
             row[:7] = -signs[k] * move[k]
-            row[7] = 1
+            if floor is None:
+                row[7] = 1
+                limits.append(0)
+            else:
+                limits.append(-floor)
             rows.append(row)
-            limits.append(0)
+            if floor is not None:
+                ceiling = np.zeros(8)
+                ceiling[:7] = signs[k] * move[k]
+                ceiling[7] = -1
+                rows.append(ceiling)
+                limits.append(0)
             for sign in (1, -1):
                 after = np.zeros(8)
                 after[:7] = sign * move[k]
                 after[k] += sign
                 rows.append(after)
                 limits.append(swing)
-        bounds = [(-swing, swing)] * 6 + [(-input_limit, input_limit), (0, None)]
         result = linprog(cost, A_ub=np.array(rows), b_ub=np.array(limits), bounds=bounds, method="highs")
-        if result.status == 0 and (best is None or result.x[7] > best[7]):
-            best = result.x
+        return result.x if result.status == 0 else None
+
+    best = None
+    for pattern in range(64):
+        signs = np.array([1 if pattern >> k & 1 else -1 for k in range(6)])
+        found = solve(signs)
+        if found is not None and (best is None or found[7] > best[1][7]):
+            best = (signs, found)
     if best is None:
         raise ValueError("no state moves every integrator")
-    steps = move @ best[:7]
-    return best[:6], float(best[6]), steps
+    signs, found = best
+    even = solve(signs, floor=found[7] * (1 - 1e-6))
+    chosen = even if even is not None else found
+    steps = move @ chosen[:7]
+    return chosen[:6], float(chosen[6]), steps
 
 
 def write_settle(path, counts):

@@ -20,8 +20,10 @@ INTEGRATORS = {
     "g": ("og", "x6", "sg", "cmcg"),
 }
 PHASES = {"p1": "vdd", "p2": "0"}
-CLOCK_PORTS = ("p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b "
-               "p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b")
+MAIN_PHASES = "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b"
+QUALIFIED_PHASES = ("p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b "
+                    "p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b")
+CLOCK_PORTS = f"{MAIN_PHASES} {QUALIFIED_PHASES}"
 RUNS = ("dm", "im", "cm", "ic")
 
 
@@ -34,7 +36,14 @@ def filter_ports(probed):
     return " ".join(nets)
 
 
-def deck(header, netlist, root, probed, phase):
+def split_nets(probed):
+    """Every state net, and the probed OTA output on its own side of the break."""
+    ota = INTEGRATORS[probed][0]
+    nets = [f"{state}{side}" for _, state, _, _ in INTEGRATORS.values() for side in "pn"]
+    return nets + [f"{ota}_p", f"{ota}_n"]
+
+
+def deck(header, netlist, root, probed, phase, vdd):
     ota, state, _, _ = INTEGRATORS[probed]
     lines = [
         f"stab {probed} frozen in {phase}",
@@ -48,7 +57,8 @@ def deck(header, netlist, root, probed, phase):
         "xbck clk ck0 vdd 0 sg13g2_buf_4",
         "xbias vdd 0 ib_a ib_b ib_d ib_e ib_f ib_g ib_trim bias",
         "xref vdd 0 vcmo vcmi vref",
-        f"xclk vdd 0 clk {CLOCK_PORTS} q pc clkgen",
+        # clkgen puts q between the main and the qualified phases
+        f"xclk vdd 0 clk {MAIN_PHASES} q {QUALIFIED_PHASES} pc clkgen",
         "",
         "* detector at rest",
         "vsp sp 0 {vdd/2}", "rsp sp vinp 20k", "csp vinp 0 1p",
@@ -61,14 +71,17 @@ def deck(header, netlist, root, probed, phase):
         "xsl vdd 0 x5p x5n vcmo pc cal cal_b ib_trim t0 t0 t0 t0 t0 t0 dec slicer",
         "",
         "* Summing and CMFB control nodes touch only capacitors and gates, so each is",
-        "* tied through 1 GOhm to a servo holding the circuit's own DC law.",
+        "* tied through 10 MOhm to a servo holding the DC law. 1 GOhm is too weak because",
+        "* gate leakage of the input pairs moves such a node by hundreds of mV.",
+        "* Every OTA takes its n summing node on inp and feeds back to its p summing node,",
+        "* so the p servo rises with the state. The other sign closes a positive loop.",
     ]
     for name, (_, out, summing, control) in INTEGRATORS.items():
         lines += [
-            f"rs{name}p {summing}p ms{name}p 1g", f"rs{name}n {summing}n ms{name}n 1g",
-            f"bs{name}p ms{name}p 0 v = v(vcmi) - 0.5*(v({out}p) - v({out}n))",
-            f"bs{name}n ms{name}n 0 v = v(vcmi) + 0.5*(v({out}p) - v({out}n))",
-            f"rc{name} {control} mc{name} 1g",
+            f"rs{name}p {summing}p ms{name}p 10meg", f"rs{name}n {summing}n ms{name}n 10meg",
+            f"bs{name}p ms{name}p 0 v = v(vcmi) + 0.5*(v({out}p) - v({out}n))",
+            f"bs{name}n ms{name}n 0 v = v(vcmi) - 0.5*(v({out}p) - v({out}n))",
+            f"rc{name} {control} mc{name} 10meg",
             f"bc{name} mc{name} 0 v = v(xfilt.x{name}.vcb) + 0.5*(v({out}p) + v({out}n)) - v(vcmo)",
         ]
     lines += [
@@ -81,9 +94,15 @@ def deck(header, netlist, root, probed, phase):
         f"vmp ymp {state}p 0", f"vmn ymn {state}n 0",
         f"gzp 0 {ota}_p dip 0 1", f"gzn 0 {ota}_n din 0 1",
         "",
+        "* Start the op search with every state net at mid-supply, and give the top plates",
+        "* left floating by the frozen switches a 1 TOhm path. Without both, some cases",
+        "* lose gmin and source stepping. A nodeset takes no parameters.",
+        ".nodeset " + " ".join(f"v({net})={vdd / 2:.4g}" for net in split_nets(probed)),
+        ".option rshunt=1e12",
+        "",
         ".control",
         "op",
-        "echo phase levels p1 $&v(p1) p2 $&v(p2)",
+        "echo clock levels " + " ".join(f"{net} $&v({net})" for net in f"{CLOCK_PORTS} pc".split()),
     ]
     vectors = f"v({ota}_p) v({ota}_n) v({state}p) v({state}n) i(vmp) i(vmn) v({INTEGRATORS[probed][2]}p) v({INTEGRATORS[probed][2]}n)"
     for run in RUNS:
@@ -91,6 +110,49 @@ def deck(header, netlist, root, probed, phase):
         lines += [f"alter v{run} acmag={amplitude}", "ac dec 20 100 10g", f"wrdata {run}.dat {vectors}", f"alter v{run} acmag=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_clock(log, phase):
+    """Raise unless the op line of clock levels shows a valid frozen phase."""
+    for line in log.splitlines():
+        if line.startswith("clock levels "):
+            words = line.split()[2:]
+            break
+    else:
+        raise MeasureError("no clock levels in the log")
+    try:
+        levels = {net: float(value) for net, value in zip(words[::2], words[1::2], strict=True)}
+    except ValueError as error:
+        raise MeasureError(f"garbled clock levels ({error})") from None
+    nets = f"{CLOCK_PORTS} pc".split()
+    if sorted(levels) != sorted(nets):
+        raise MeasureError("clock levels name the wrong nets")
+
+    # read every net as a logic level against the frozen phase itself
+    rail = levels[phase]
+    if rail <= 0:
+        raise MeasureError(f"{phase} is not high while frozen in {phase}")
+    logic = {}
+    for net, value in levels.items():
+        if abs(value) < 0.1 * rail:
+            logic[net] = 0
+        elif abs(value - rail) < 0.1 * rail:
+            logic[net] = 1
+        else:
+            raise MeasureError(f"{net} sits between the rails at {value:.3g} V")
+
+    # active phase high, the other low, complements opposite
+    other = "p2" if phase == "p1" else "p1"
+    expected = {phase: 1, f"{phase}e": 1, other: 0, f"{other}e": 0, "pc": int(phase == "p1")}
+    expected.update({f"{other}{kind}": 0 for kind in ("q", "qe", "nq", "nqe")})
+    expected[f"{phase}qe"] = logic[f"{phase}q"]
+    expected[f"{phase}nq"] = 1 - logic[f"{phase}q"]
+    expected[f"{phase}nqe"] = 1 - logic[f"{phase}q"]
+    for net, value in expected.items():
+        if logic[net] != value:
+            raise MeasureError(f"{net} is {logic[net]} while frozen in {phase}")
+        if net != "pc" and logic[f"{net}_b"] != 1 - value:
+            raise MeasureError(f"{net}_b does not complement {net}")
 
 
 def read_ac(path, count=8):
@@ -133,6 +195,9 @@ def phase_margin(freq, loop):
             # T is read as a gain around the loop, so 0 degrees of margin is a phase of -180
             margin = 180 + np.degrees(angle)
             margin = (margin + 180) % 360 - 180
+            # a peak that climbs back over unity voids the margin
+            if np.any(magnitude[k + 1:] >= 1):
+                raise MeasureError("the loop gain climbs back over unity after its first crossing")
             return float(margin), float(freq[k] * (freq[k + 1] / freq[k]) ** share)
     raise MeasureError("the loop gain never crosses unity going down")
 
@@ -153,22 +218,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", default="".join(INTEGRATORS), help="integrators to analyse")
     args = parser.parse_args(argv)
-    header, netlist, folder = (os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR"))
-    if not header or not netlist or not folder:
-        raise SystemExit("stab: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist, folder, supply = (os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR", "VDD"))
+    if not header or not netlist or not folder or not supply:
+        raise SystemExit("stab: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        raise SystemExit(f"stab: SIGNOFF_VDD is not a number ({supply})") from None
     root = Path(__file__).resolve().parent.parent
     for name in args.only:
         worst = {}
         for phase in PHASES:
             run_folder = Path(folder) / f"{name}_{phase}"
             run_folder.mkdir(parents=True, exist_ok=True)
-            (run_folder / "stab.sp").write_text(deck(header, netlist, root, name, phase))
+            (run_folder / "stab.sp").write_text(deck(header, netlist, root, name, phase, vdd))
             print(f"stab: integrator {name}, {phase} frozen", file=sys.stderr)
             done = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=run_folder, capture_output=True, text=True)
-            (run_folder / "stab.log").write_text(done.stdout + done.stderr)
-            if done.returncode != 0 or "Error" in done.stdout:
+            log = done.stdout + done.stderr
+            (run_folder / "stab.log").write_text(log)
+            if done.returncode != 0 or any(sign in log for sign in ("Error", "solution failed", "operating point failed")):
                 raise SystemExit(f"stab: ngspice failed on {run_folder}/stab.sp")
             try:
+                check_clock(done.stdout, phase)
                 figures = analyse(run_folder)
             except MeasureError as error:
                 raise SystemExit(f"stab: integrator {name}, {phase}: {error}")
