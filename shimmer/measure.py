@@ -74,14 +74,23 @@ def two_tone_amplitudes(times, samples, freqs):
 
 
 def wake_period(time, wake, ready, vdd, periods=4):
-    """Mean period of wake over the given number of periods after ready rises."""
+    """Mean period of wake over the given number of periods after ready rises.
+
+    Wake is released at ready, and if the slicer already reads high then, that
+    release is a rising edge that no tone crossing made. The count therefore
+    starts at the first rising edge after wake has fallen once.
+    """
     start = crossings(time, ready, vdd / 2, "rise")
     if len(start) == 0:
         raise MeasureError("ready never rises")
+    falls = crossings(time, wake, vdd / 2, "fall")
+    falls = falls[falls > start[0]]
+    if len(falls) == 0:
+        raise MeasureError("wake never falls after ready")
     edges = crossings(time, wake, vdd / 2, "rise")
-    edges = edges[edges > start[0]]
+    edges = edges[edges > falls[0]]
     if len(edges) < periods + 1:
-        raise MeasureError(f"wake rises {len(edges)} times after ready, {periods + 1} needed")
+        raise MeasureError(f"wake rises {len(edges)} times after its first fall, {periods + 1} needed")
     return float((edges[periods] - edges[0]) / periods), float(start[0]), float(edges[periods])
 
 

@@ -214,6 +214,13 @@ def analyse(folder):
     return {"pm_dm": dm_margin, "fc_dm": dm_cross, "pm_cm": cm_margin, "fc_cm": cm_cross, "gain_db": gain}
 
 
+def worst(cases):
+    """Lowest value of each figure over the frozen phases."""
+    if not cases:
+        raise MeasureError("no phase gave figures")
+    return {key: min(case[key] for case in cases) for key in cases[0]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", default="".join(INTEGRATORS), help="integrators to analyse")
@@ -227,7 +234,7 @@ def main(argv=None):
         raise SystemExit(f"stab: SIGNOFF_VDD is not a number ({supply})") from None
     root = Path(__file__).resolve().parent.parent
     for name in args.only:
-        worst = {}
+        cases = []
         for phase in PHASES:
             run_folder = Path(folder) / f"{name}_{phase}"
             run_folder.mkdir(parents=True, exist_ok=True)
@@ -245,13 +252,13 @@ def main(argv=None):
                 raise SystemExit(f"stab: integrator {name}, {phase}: {error}")
             print(f"stab_{name}_{phase}: dm {figures['pm_dm']:.1f} deg at {figures['fc_dm'] / 1e6:.1f} MHz, "
                   f"cm {figures['pm_cm']:.1f} deg at {figures['fc_cm'] / 1e6:.1f} MHz, ota gain {figures['gain_db']:.1f} dB")
-            for key, value in figures.items():
-                worst[key] = min(worst.get(key, value), value)
-        print(f"pm_dm_{name}_deg = {worst['pm_dm']:.4g}")
-        print(f"pm_cm_{name}_deg = {worst['pm_cm']:.4g}")
-        print(f"pm_dm_deg = {worst['pm_dm']:.4g}")
-        print(f"pm_cm_deg = {worst['pm_cm']:.4g}")
-        print(f"gain_{name}_db = {worst['gain_db']:.4g}")
+            cases.append(figures)
+        lowest = worst(cases)
+        print(f"pm_dm_{name}_deg = {lowest['pm_dm']:.4g}")
+        print(f"pm_cm_{name}_deg = {lowest['pm_cm']:.4g}")
+        print(f"pm_dm_deg = {lowest['pm_dm']:.4g}")
+        print(f"pm_cm_deg = {lowest['pm_cm']:.4g}")
+        print(f"gain_{name}_db = {lowest['gain_db']:.4g}")
 
 
 if __name__ == "__main__":

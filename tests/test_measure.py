@@ -194,3 +194,15 @@ def test_settle_reads_each_phase(tmp_path):
     for k, integrator in enumerate("abdefg"):
         tau = 5e-9 * (k + 1) if integrator in "adf" else 4e-9 * (k + 1)
         assert figures[f"settle_{integrator}_ns"] == pytest.approx(tau * 1e9 * np.log(1000), rel=5e-3)
+
+
+def test_wake_release_edge_is_not_a_period():
+    print("a wake released high at ready does not shorten the period")
+    time = np.arange(0, 21e-6, 0.5e-9)
+    ready = np.where(time > 7.4e-6, VDD, 0.0)
+    tone = square(time, 2.5e-6, 6.9e-6)
+    wake = np.where(time > 7.4e-6 + 0.25e-6, tone, 0.0)
+    period, _, _ = measure.wake_period(time, wake, ready, VDD)
+    assert period == pytest.approx(2.5e-6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_period(time, np.where(time > 7.7e-6, VDD, 0.0), ready, VDD)

@@ -30,3 +30,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Operating point of the whole macro.** A plain operating point parks every summing node and CMFB control node near 0 V, and source stepping then took minutes. The tone testbenches preset those nodes, the filter states and the ping-pong charge with `.ic` from the z-domain steady state.
 - **d_cosim cannot be reset.** A first operating point followed by `alterparam` and `reset` left Icarus stopped ("This VVP simulation has already run"). The presets therefore take the divider levels from the design (vdd/2 and vdd/4) and no circuit is reset.
 - **Whole-macro transient too slow.** At reltol 1e-4 with a 1 ns step limit one microsecond of the macro took six minutes. reltol 1e-3, the KLU solver and a 5 ns step limit took 300 ns from 188 s to 12 s.
+- **KLU stopped runs that the sparse solver finished.** With KLU, reltol 1e-3 and a 0.5 ns step limit, the chain run stopped at 6.9 us with "timestep too small"; the default sparse solver with a 1 ns step limit ran all 21 us (21.6 minutes at tt). Relaxing the XSPICE truncation tolerance (xtrtol=7) was faster but moved the sampled output by up to 3.6 mV, so it is not used.
+- **Clock generator set the pace of the whole macro.** Its 32 chained delay gates made every clock edge ripple through about forty stages. One RC stage of an rppd resistor and a cap_cmim per delay now gives gaps of 4.1, 5.3 and 7.3 ns at ff_hot, tt and ss_cold and made its own testbench three times faster.
+
+## Measurements
+
+- **Wake release counted as a period.** When the slicer already reads high at ready, releasing wake makes a rising edge that no tone crossing caused, and the first chain run read 2.3125 us. The period is now counted from the first rising edge after wake has fallen once, which reads 2.5 us on the same record.
