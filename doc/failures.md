@@ -36,3 +36,6 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Measurements
 
 - **Wake release counted as a period.** When the slicer already reads high at ready, releasing wake makes a rising edge that no tone crossing caused, and the first chain run read 2.3125 us. The period is now counted from the first rising edge after wake has fallen once, which reads 2.5 us on the same record.
+- **Loop probe read T of 0.04.** The stab testbench connected the clock generator with q after the qualified phases, so in the frozen p1 the qualified switches tied A's summing node to vcmi and the OTA ran open loop. The instance now follows the clkgen port order, and each run checks every clock level of its frozen phase.
+- **Summing-node servos closed a positive loop.** The servo law was taken from the single-OTA testbench, whose inputs are not crossed, while the filter OTAs take the n-side summing node on inp. The sign is now set per the filter wiring and tested against each integrator netlist.
+- **Some frozen cases failed their operating point.** A nodeset of every state net at vdd/2 and rshunt=1e12 for top plates left floating by the frozen switches fixed them.
