@@ -13,6 +13,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Low cascode margin at ff and 1.08 V.** There the bias current is about 1.8 times its typical value, so cascode margins fell to 33 to 42 mV and the gain to 65 to 69 dB. Wider cascodes, PMOS current sources at L = 1 um and rebalanced cascode and fold references brought the gain to 70.5 dB.
 - **Light OTA slewed too slowly.** With 7.5 uA branches the light OTA could not follow its steps at ss_cold. It now has 10 uA branches and a 30 uA tail, so it draws 70 uA against a budget of 60 uA.
 
+- **A, D and F take 194 ns to settle at tt and 253 ns at ss_cold.** The tail is one clean exponential of 27 ns (35 ns at ss_cold), the linear slow mode of the A and D loop through A4 and D1, not slewing or ringing. This is still open. A candidate strong OTA was built with its pair at 280 uA (280u/0.18u, 3.25 mS at tt), 50 uA cascode branches (NMOS 50u/0.5u, PMOS 120u/1u, top PMOS 50u), and 12 uA boosters (pair 3u/0.35u, NMOS mirrors 4.5u/1.5u, PMOS mirror 6u/0.35u, one cap_cmim unit on each output). It settled A, D and F in 72, 72 and 60 ns at tt and 60, 60 and 49 ns at ff_hot, kept 61 degrees of margin and 71 dB at ff and 1.08 V, and raised the macro supply to about 1.9 mW at tt. With it the whole-macro chain run stopped at 4.4 us with 'timestep too small', at the same p2 edge as the other numerical stops, so it is not in the design.
+- **Candidate: input-pair gm fell at high frequency.** With more pair current but 30 uA cascode branches, gm fell by 30% between 5 and 60 MHz, because 25 MHz boosters let the fold node take the current. 50 uA branches and faster boosters fixed it.
+- **Candidate: unloaded boosters peaked at 250 MHz**, leaving 17 degrees of hold-phase margin. One cap_cmim unit on each booster output fixed it.
+- **Candidate: boosters saturated on a step at ss_cold.** The step steered the whole pair current into one fold node, the cascode cut off, and the booster output sat near ground for 40 to 50 ns. Boosters at 12 uA with one unit of load recover in about 20 ns. At 20 uA the hold margin fell to 51 degrees.
+
 ## Bias
 
 - **Start-up lagged a fast ramp.** On the 100 ns ramp at ss_cold the start-up node lagged the supply, and the reference reached only 0.14 uA at the end of the ramp. A 75 fF capacitor from vdd to the start-up node fixed it.
