@@ -19,7 +19,27 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of this commit (`make signoff`, which leaves its table in build/signoff/shimmer_wake/spec/table.md). All are simulated on the schematic, with estimated wire loads and plate parasitics, because no block is drawn yet. CPU time is for one run of the testbench at tt on one core.
+
+| Row | Limit | tt | ss_cold | ff_hot | Testbench, CPU time at tt |
+|---|---|---|---|---|---|
+| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, 21.6 min |
+| function, wake period | 2.45 to 2.55 us | 2.50 us | stops at 11.2 us | stops at 3.2 us | chain |
+| gain400, distance from the z-domain gain | at most 0.5 dB | 0.0015 dB | stops | stops | chain |
+| power | at most 2 mW | 1.01 mW | | | chain |
+| rejection1m | at least 30 dB | 33.1 dB | stops at 0.9 us | 33.7 dB | reject, 5.3 min |
+| settle, worst integrator | at most 100 ns | 194 ns (A) | no operating point | 156 ns (A) | settle, 1.8 min |
+| pm_dm, worst integrator | at least 60 deg | 84.2 deg | 84.4 deg | 83.9 deg | stab, 3.2 min |
+| pm_cm, worst integrator | at least 45 deg | 86.5 deg | 83.8 deg | 86.7 deg | stab |
+| startup_time | at most 20 us | 0.026 us | 0.031 us | 0.024 us | startup, 0.3 min |
+| startup_alive | at least 2 uA | 5.04 uA | 3.01 uA | 7.60 uA | startup |
+TRIM_ROWS| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus), under 0.1 min |
+
+"stops" means ngspice ended the run with "timestep too small" before the figure could be measured. Every such stop falls 7 to 12 ns after the falling clock edge, where p2 rises and the co-simulated trim controller updates. The rows that are not met, and the parts not built yet (error model, OpenROAD flow, drawn array), are listed with their reasons in signoff/pending, which CI prints.
+
+The sampled F output at tt follows the integer-ratio z-domain response (shimmer/ladder.py) within 0.0015 dB at 400 kHz. The chosen set has 171 units, a window margin of 0.107 dB, and 43.7 and 33.7 dB of attenuation at 100 kHz and 1 MHz. The ideal ratios give 32.2 and 32.9 dB.
+
+![z-domain response of the chosen set](doc/response.png)
 
 ## Ports
 
