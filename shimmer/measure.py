@@ -18,17 +18,23 @@ class MeasureError(Exception):
     """A waveform or netlist that cannot give the figure."""
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: one time column and one value column per vector."""
+def load_table(path, columns):
+    """A numeric table of an ngspice wrdata file with the given number of columns and two rows or more."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such waveform file")
+        raise MeasureError(f"{path}: no such file")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
-        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(names)} columns")
+    if table.shape[1] != columns or table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {columns} columns")
+    return table
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: one time column and one value column per vector."""
+    table = load_table(path, 2 * len(names))
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")

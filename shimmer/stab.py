@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, load_table
 
 # OTA output port, state net, summing nodes and CMFB control port of each integrator
 INTEGRATORS = {
@@ -157,15 +157,7 @@ def check_clock(log, phase):
 
 def read_ac(path, count=8):
     """Complex vectors of an ac wrdata file (frequency, real, imaginary for each vector)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 3 * count:
-        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {3 * count}")
+    table = load_table(path, 3 * count)
     freq = table[:, 0]
     return freq, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
 

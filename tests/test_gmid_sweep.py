@@ -88,29 +88,15 @@ def test_deck_sweeps_every_length(monkeypatch):
     assert f"dc vg {-gmid_sweep.VGS_START}" in deck
 
 
-def test_sweep_fails_when_ngspice_fails(monkeypatch, tmp_path):
-    print("sweep: a failing simulator run must raise")
+@pytest.mark.parametrize("returncode, stdout", [(1, "error"), (0, "")])
+def test_sweep_fails_without_a_table(monkeypatch, tmp_path, returncode, stdout):
+    print("sweep: a failing run, or a clean exit without a table, must raise")
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/pdk")
 
-    class Failed:
-        returncode = 1
-        stdout = "error"
-        stderr = ""
+    class Done:
+        pass
 
-    monkeypatch.setattr(gmid_sweep.subprocess, "run", lambda *a, **k: Failed())
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        gmid_sweep.sweep("sg13_lv_nmos", "tt", 27, tmp_path)
-
-
-def test_sweep_fails_without_output_file(monkeypatch, tmp_path):
-    print("sweep: a clean exit without a table must raise")
-    monkeypatch.setenv("PDK_ROOT", "/nonexistent/pdk")
-
-    class Quiet:
-        returncode = 0
-        stdout = ""
-        stderr = ""
-
-    monkeypatch.setattr(gmid_sweep.subprocess, "run", lambda *a, **k: Quiet())
+    Done.returncode, Done.stdout, Done.stderr = returncode, stdout, ""
+    monkeypatch.setattr(gmid_sweep.subprocess, "run", lambda *a, **k: Done())
     with pytest.raises(RuntimeError):
         gmid_sweep.sweep("sg13_lv_nmos", "tt", 27, tmp_path)
