@@ -16,9 +16,15 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n {tclk/2-1n} {tclk})
 xbclk clk clk_src vdd 0 sg13g2_buf_2
 
-* slicer clock pc and controller clock p2 from the clock generator
-xclk vdd 0 clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b q p1q p1q_b p1qe p1qe_b p1nq p1nq_b
-+ p1nqe p1nqe_b p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b pc clkgen
+* Slicer clock pc and controller clock p2 come from a kit-cell non-overlap pair
+* here. With clkgen in this deck ngspice stopped with 'timestep too small'.
+xcki clk_b clk vdd 0 sg13g2_inv_1
+xcn1 ph1 clk_b p2_d vdd 0 sg13g2_nor2_1
+xcn2 ph2 clk p1_d vdd 0 sg13g2_nor2_1
+xcd1 p1_d ph1 vdd 0 sg13g2_buf_1
+xcd2 p2_d ph2 vdd 0 sg13g2_buf_1
+xcb1 pc ph1 vdd 0 sg13g2_buf_2
+xcb2 p2 ph2 vdd 0 sg13g2_buf_1
 
 * references
 xbias vdd 0 ib_a ib_b ib_d ib_e ib_f ib_g ib_trim bias

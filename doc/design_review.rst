@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The trim step follows the constant-gm current, which spreads 1.7 to 2.5 times over corners, and the trim testbench fed the slicer from ideal sources.
      - moderate
      - The trim testbench instantiates bias and vref, and the step tracks the latch input pair.
-     - trim testbench at every corner
+     - trim testbench at every corner, with bias and vref; its pc and p2 still come from a kit-cell pair in the testbench rather than clkgen (open, see signoff/pending)
    * - R8
      - In a frozen clock phase every summing node and CMFB control node touches only capacitors and gates, so the operating point parks them near 0 V.
      - moderate

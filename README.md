@@ -33,7 +33,10 @@ Every figure below comes from the sign-off run of this commit (`make signoff`, w
 | pm_cm, worst integrator | at least 45 deg | 86.5 deg | 83.8 deg | 86.7 deg | stab |
 | startup_time | at most 20 us | 0.026 us | 0.031 us | 0.024 us | startup, 0.3 min |
 | startup_alive | at least 2 uA | 5.04 uA | 3.01 uA | 7.60 uA | startup |
-TRIM_ROWS| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus), under 0.1 min |
+| slicer_offset, 10 mismatch samples | at most 2.5 mV | 1.42 mV | 3 of 10 samples stop | 1.58 mV | trim, 1.8 min a sample |
+| slicer_offset_pre (printed) | none | 1.97 to 6.03 mV | | 1.98 to 10.0 mV | trim |
+| trim_clocks | at most 40 | 25.5 | 25.5 where finished | 25.5 | trim |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus), under 0.1 min |
 
 "stops" means ngspice ended the run with "timestep too small" before the figure could be measured. Every such stop falls 7 to 12 ns after the falling clock edge, where p2 rises and the co-simulated trim controller updates. The rows that are not met, and the parts not built yet (error model, OpenROAD flow, drawn array), are listed with their reasons in signoff/pending, which CI prints.
 
