@@ -42,7 +42,7 @@ presets: build/ratio/cap_array.spice
 	$(PYTHON) -m shimmer.preset --netlist cells/cap_array.spice --out build/bench
 
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
