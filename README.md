@@ -19,16 +19,16 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 
 ## Results
 
-Every figure below comes from the sign-off run of this commit (`make signoff`, which leaves its table in build/signoff/shimmer_wake/spec/table.md). All are simulated on the schematic, with estimated wire loads and plate parasitics, because no block is drawn yet. CPU time is for one run of the testbench at tt on one core.
+Every figure below comes from the sign-off run of this commit (`make signoff`, which leaves its table in build/signoff/shimmer_wake/spec/table.md). All are simulated on the schematic, with estimated wire loads and plate parasitics, because no block is drawn yet. The time column is that of one single-threaded run of the testbench at tt on this project's 8-core machine, with other runs beside it.
 
-| Row | Limit | tt | ss_cold | ff_hot | Testbench, CPU time at tt |
+| Row | Limit | tt | ss_cold | ff_hot | Testbench, time at tt |
 |---|---|---|---|---|---|
 | function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, 21.6 min |
 | function, wake period | 2.45 to 2.55 us | 2.50 us | stops at 11.2 us | stops at 3.2 us | chain |
 | gain400, distance from the z-domain gain | at most 0.5 dB | 0.0015 dB | stops | stops | chain |
 | power | at most 2 mW | 1.01 mW | | | chain |
-| rejection1m | at least 30 dB | 33.1 dB | stops at 0.9 us | 33.7 dB | reject, 5.3 min |
-| settle, worst integrator | at most 100 ns | 194 ns (A) | no operating point | 156 ns (A) | settle, 1.8 min |
+| rejection1m | at least 30 dB | 33.1 dB | stops at 0.9 us | 33.7 dB | reject, 6.5 min |
+| settle, worst integrator | at most 100 ns | 194 ns (A) | no operating point | 156 ns (A) | settle, 1.7 min |
 | pm_dm, worst integrator | at least 60 deg | 84.2 deg | 84.4 deg | 83.9 deg | stab, 3.2 min |
 | pm_cm, worst integrator | at least 45 deg | 86.5 deg | 83.8 deg | 86.7 deg | stab |
 | startup_time | at most 20 us | 0.026 us | 0.031 us | 0.024 us | startup, 0.3 min |
