@@ -6,7 +6,7 @@ xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2          $ unit NMOS, moderate i
 xm2 vbp vbn rs vss sg13_lv_nmos w=16u l=1u ng=8          $ four units, K = 4
 xrs rs vss vss rppd w=1u l=33u b=0                       $ about 8.6 kOhm sets gm and so 10 uA
 xm3 vbn vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=4         $ gm/ID 12, L 1u for mirror accuracy
-xm4 vbp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=4
+xm4 vbp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=4  $ as xm3
 
 * start-up, off once vbn rises
 xs1 su vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1       $ weak pull-up, well under 1 uA
@@ -16,10 +16,10 @@ xs3 vbp su vbn vss sg13_lv_nmos w=2u l=0.5u ng=1         $ ties the PMOS gates t
 
 * outputs, 5 uA each into the consumer diode
 xoa ib_a vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2         $ half of xm4
-xob ib_b vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
-xod ib_d vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
-xoe ib_e vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
-xof ib_f vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
-xog ib_g vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
-xot ib_trim vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
+xob ib_b vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xoa
+xod ib_d vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xob
+xoe ib_e vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xod
+xof ib_f vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xoe
+xog ib_g vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xof
+xot ib_trim vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xog
 .ends bias
