@@ -29,8 +29,8 @@ Every figure below comes from the sign-off run of this commit (`make signoff`, w
 | power | at most 2 mW | 1.01 mW | | | chain |
 | rejection1m | at least 30 dB | 33.1 dB | stops at 0.9 us | 33.7 dB | reject, 6.5 min |
 | settle, worst integrator | at most 100 ns | 194 ns (A) | no operating point | 156 ns (A) | settle, 1.7 min |
-| pm_dm, worst integrator | at least 60 deg | 84.2 deg | 84.4 deg | 83.9 deg | stab, 3.2 min |
-| pm_cm, worst integrator | at least 45 deg | 86.5 deg | 83.8 deg | 86.7 deg | stab |
+| pm_dm, worst integrator | at least 60 deg | 84.2 deg | no operating point (E, p1) | 83.9 deg | stab, 3.2 min |
+| pm_cm, worst integrator | at least 45 deg | 86.5 deg | no operating point (E, p1) | 86.7 deg | stab |
 | startup_time | at most 20 us | 0.026 us | 0.031 us | 0.024 us | startup, 0.3 min |
 | startup_alive | at least 2 uA | 5.04 uA | 3.01 uA | 7.60 uA | startup |
 | slicer_offset, 10 mismatch samples | at most 2.5 mV | 1.42 mV | 3 of 10 samples stop | 1.58 mV | trim, 1.8 min a sample |
