@@ -66,4 +66,4 @@ The plan was reviewed before design work by working concrete cases through it by
      - The phase-margin testbench named no clock phase. In the hold phase A loses A1, A2 and A3 from its summing node and B1 and E2 from its output, so the crossover rises by about 1.5 times and 62 degrees in transfer falls to about 51 in hold.
      - serious
      - The differential and common-mode loops are analysed with the switches frozen in each phase, and the lower margin is reported.
-     - stab testbench, both phases
+     - stab testbench, both phases: 84 degrees or more (dm) and 86 degrees or more (cm) at tt and ff_hot; at ss_cold one frozen case has no operating point yet (open, see signoff/pending)

@@ -44,3 +44,5 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Loop probe read T of 0.04.** The stab testbench connected the clock generator with q after the qualified phases, so in the frozen p1 the qualified switches tied A's summing node to vcmi and the OTA ran open loop. The instance now follows the clkgen port order, and each run checks every clock level of its frozen phase.
 - **Summing-node servos closed a positive loop.** The servo law was taken from the single-OTA testbench, whose inputs are not crossed, while the filter OTAs take the n-side summing node on inp. The sign is now set per the filter wiring and tested against each integrator netlist.
 - **Some frozen cases failed their operating point.** A nodeset of every state net at vdd/2 and rshunt=1e12 for top plates left floating by the frozen switches fixed them.
+- **Stability command timed out in CI.** Its twelve decks took 3.7 minutes alone at ss_cold but over 10 minutes with every other testbench running beside it. It now has 30 minutes.
+- **Frozen-phase operating point at ss_cold.** With integrator E frozen in p1 at ss_cold, gmin stepping, source stepping and the transient operating point all fail, so that corner gives no margin. It is open.
