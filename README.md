@@ -19,7 +19,7 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 
 ## Results
 
-Every figure below comes from the sign-off run of this commit (`make signoff`, which leaves its table in build/signoff/shimmer_wake/spec/table.md). All are simulated on the schematic, with estimated wire loads and plate parasitics, because no block is drawn yet. The time column is that of one single-threaded run of the testbench at tt on this project's 8-core machine, with other runs beside it.
+Every figure below comes from the sign-off run of commit 9741688 (`bash .ci/run` on a clean clone, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the per-corner figures in each testbench's run log). Later commits change only documents and the wording of signoff/pending. All are simulated on the schematic, with estimated wire loads and plate parasitics, because no block is drawn yet. The time column comes from separate `signoff sim ... --corner tt` runs of each testbench with the same netlists, one thread each on this project's 8-core machine with other runs beside it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench, time at tt |
 |---|---|---|---|---|---|
