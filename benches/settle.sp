@@ -28,9 +28,6 @@ xlr ready_b ready vdd 0 sg13g2_inv_1
 
 .include filter_preset.inc
 
-* Settling to 0.1% needs a tighter tolerance than the tone testbenches
-.option reltol=1e-4
-
 .control
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(xdut.x4p) v(xdut.x4n) v(xdut.x5p) v(xdut.x5n) v(xdut.x6p) v(xdut.x6n) v(xdut.p1) v(xdut.p2)
 tran 0.5n 2.04u

@@ -69,7 +69,6 @@ xbc ccode code_src vdd 0 sg13g2_buf_1
 xsac vdd 0 cinp cinn pc ctrp ctrn cdec cdec_b strongarm
 xdacc vdd 0 ib_a ccode ccode ccode ccode ccode ccode ctrp ctrn trimdac
 
-.option method=gear reltol=1e-3
 .tran 20n {tpre+5.25u}
 
 * bias at reset release and after the trim
