@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio rtl presets test signoff clean
+.PHONY: all deps tools tables ratio rtl presets test signoff crossings clean
 
 all: deps tables ratio rtl presets
 
@@ -46,6 +46,10 @@ test: deps
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# Each block's shortest testbench at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
 
 clean:
 	rm -rf build
