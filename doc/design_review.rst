@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
+The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,68 @@ The plan was reviewed before design work by working concrete cases through it by
      - serious
      - The differential and common-mode loops are analysed with the switches frozen in each phase, and the lower margin is reported.
      - stab testbench, both phases: 84 degrees or more (dm) and 86 degrees or more (cm) at tt and ff_hot; at ss_cold one frozen case has no operating point yet (open, see signoff/pending)
+   * - V1
+     - Whole-macro runs at reltol 1e-3 stopped with 'timestep too small' at the rising edge of p2, where the strong OTAs slew and their boosters saturate: reject at ss_cold cut to 1.6 us stopped at 0.906 us, and the chain at ss_cold and ff_hot stopped at 11.2 and 3.2 us. Breakpoints of the controller's dac_bridge land near that edge.
+     - serious
+     - Every bench runs with gear, reltol 1e-4 and KLU, set once in signoff/shimmer_wake.toml, and no deck sets a looser tolerance of its own. A run that still stops is mended at its cause on the shortest deck.
+     - chain and reject at tt, ss_cold and ff_hot run to their end in CI; the run times are in the README
+   * - V2
+     - A, D and F settle with one common exponential of 26.7 ns at tt, 194 ns to 0.1% (253 ns at ss_cold), against 100 ns. A linear model of the coupled transfer gives 23.8 ns, so the tail is the coupled mode at too little gm, with a booster doublet on top.
+     - serious
+     - A stronger ota_strong, paid for partly by the light OTAs and the bias, with its cascodes kept out of cut-off during the step, and the macro held at 1.8 mW or less at tt.
+     - settle (settle_ns) at every corner, stab (pm_dm in both phases), chain (power_mw)
+   * - V3
+     - The ratio search seeded every population with the paper's initial guess, so all ten seeds converged on A = 13 and stopped at 151 units (no guard) and 171 units (0.1 dB guard), where enumeration finds 133 and 145.
+     - moderate
+     - The search no longer collapses onto the seeded guess and reaches the enumerated minima. The enumeration is a make target outside CI that records its minimum.
+     - tests/test_ratio_search.py (133 units at guard 0), make enumerate
+   * - V4
+     - The planted start-up fault was held back because leakage restarts the bias at ff_hot.
+     - moderate
+     - A row fails when any corner fails, so the fault is entered. The dead-state case catches it at ss_cold (startup_time of 40 us) and at tt and ss_cold (startup_alive).
+     - [[fault]] bias_startup_cut in signoff/shimmer_wake.toml
+   * - V5
+     - The trim testbench made pc and p2 from a pair of kit cells instead of clkgen, 3 of 10 ss_cold samples stopped during the supply ramp, the step left the 2.6 to 4.0 mV window (2.41 mV at ss_cold, 4.0006 mV at ff_hot), and its .meas formulas had no known-answer test.
+     - serious
+     - The trim testbench uses clkgen. The step-and-range characterisation is a testbench of its own with a row that holds the step window. The measurements are include files with known-answer tests.
+     - trim (slicer_offset, trim_clocks) over 10 samples at every corner, trim_step, tests of the measurement include files
+   * - V6
+     - The stab command found no operating point for E frozen in p1 at ss_cold, and no booster loop's margin was shown (one earlier booster peaked at 250 MHz with 17 degrees).
+     - moderate
+     - The operating point is mended at its cause, each OTA's DC gain is printed beside its margins, and each booster loop's margin is printed and held by a row of the project's own configuration.
+     - stab at every corner
+   * - R10
+     - At reltol 1e-4 with KLU the landed testbenches alone take about 182 core-minutes, and the model, agree, the extraction and fault 1 add about 50, so a 2-core machine needs about 116 of CI's 120 minutes.
+     - serious
+     - The full-length chain and reject are timed at every corner first, the trim step and range are taken out of the mismatch samples, and agree's transistor run is two preset tone periods.
+     - the README's run-time column and the CI log
+   * - R11
+     - A strong OTA of 330 uA settles the coupled A, D and F transfer in 102 to 108 ns at ss_cold by a linear model, and the power sum left out the 317 uA drawn outside the strong OTAs.
+     - serious
+     - Up to 400 uA each for the strong OTAs (about 385 uA gives 90 ns at ss_cold and 1.78 mW), paid for partly by the light OTAs and the bias.
+     - settle at ss_cold, power at tt
+   * - R12
+     - A 12 uA booster recovers its cascode gate in about 20 ns after a slewing step, and 5 ns would take about 48 uA a booster, which breaks the power row and moves the booster crossover onto the fold pole.
+     - serious
+     - The cascodes are kept out of cut-off during the step instead, and the design is judged by the measured settle at ss_cold and pm_dm in both phases.
+     - settle and stab at every corner
+   * - R13
+     - The 145-unit set puts the upper transmission zero exactly on 1 MHz (F3/F = 1/2 and F2 G2 = 1), so its 1 MHz point passes by an integer coincidence while its transition band is softer than the ideal set's (15.0 dB at 800 kHz against 22.8 dB).
+     - moderate
+     - None to the cost, which stays as specified, because the specification names only the 100 kHz and 1 MHz points and the set keeps at least 31.7 dB above 1 MHz. The README gives the transition band beside the ideal one.
+     - rejection1m on reject, the README's response figures
+   * - R14
+     - The evidence for the new simulation settings covered 1.6 us of the reject testbench only, while the recorded stops lay at 3.2 to 11.2 us, and ff_hot had not been run.
+     - moderate
+     - The full-length decks run to their end at every corner, and the crossings are run by make crossings, before the pending list is updated.
+     - chain and reject at every corner, doc/crossings.md
+   * - R15
+     - G of 3 units raises the kT/C noise at the output by about 16%, to about 0.7 mV.
+     - moderate
+     - None, because the cost stays as specified. The noise row is a stretch row and is reported as missed with this reason.
+     - the model's noise estimate (not built yet, on signoff/pending)
+   * - R16
+     - Each half holds five single-unit capacitors, and F1 and F3 both divide F's two units, so a half cannot be common-centroid about one point.
+     - moderate
+     - The halves are mirrored about the vertical centre line, and every capacitor is centred on the middle row with the single units on it. The layout script checks both rules for the set it draws.
+     - the layout script's own placement check, LVS of the array
