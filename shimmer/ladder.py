@@ -44,12 +44,14 @@ def passband_grid(points=201):
     return np.linspace(PASSBAND_HZ[0], PASSBAND_HZ[1], points)
 
 
-def states(ratios, freqs, input_delay=1.0):
+def states(ratios, freqs, input_delay=1.0, unswitched=None):
     """Complex gain from vin to each state x1..x6, with the states on the last axis.
 
     Each ratio may be a number or an array of candidate sets, which then come
     first in the result's shape. The A1 input is A1 (1 + z^-input_delay): one
     sampling instant gives the intended 1.0, two branches on opposite phases 0.5.
+    unswitched, a 6 x 6 array, adds a capacitor from the summing node of
+    integrator i to state j, over the integrator's own capacitor, as A4 does.
     """
     r = {k: np.asarray(v, dtype=float)[..., None] for k, v in ratios.items()}
     f = np.atleast_1d(np.asarray(freqs, dtype=float))
@@ -68,18 +70,20 @@ def states(ratios, freqs, input_delay=1.0):
         [0, 0, -r["g2"] * zi, 0, -r["g1"] * zi, integ],
     ]
     matrix = np.stack([np.stack([zero + entry for entry in row], axis=-1) for row in rows], axis=-2)
+    if unswitched is not None:
+        matrix = matrix + np.asarray(unswitched, dtype=float) * integ[..., None, None]
     drive = np.zeros(shape + (6,), dtype=complex)
     drive[..., 0] = -r["a1"] * (1 + np.exp(-2j * np.pi * f * input_delay / CLOCK_HZ))
     return np.linalg.solve(matrix, drive[..., None])[..., 0]
 
 
-def response(ratios, freqs, input_delay=1.0):
+def response(ratios, freqs, input_delay=1.0, unswitched=None):
     """Complex gain from vin to x5 = -Vo at each frequency."""
-    return states(ratios, freqs, input_delay)[..., 4]
+    return states(ratios, freqs, input_delay, unswitched)[..., 4]
 
 
-def response_db(ratios, freqs, input_delay=1.0):
-    return 20 * np.log10(np.abs(response(ratios, freqs, input_delay)))
+def response_db(ratios, freqs, input_delay=1.0, unswitched=None):
+    return 20 * np.log10(np.abs(response(ratios, freqs, input_delay, unswitched)))
 
 
 def ideal_reference_db(freqs=None):
@@ -88,7 +92,7 @@ def ideal_reference_db(freqs=None):
     return float(np.max(response_db(IDEAL_RATIOS, grid)))
 
 
-def window_figures(ratios, guard=0.0, freqs=None, reference_db=None, input_delay=1.0):
+def window_figures(ratios, guard=0.0, freqs=None, reference_db=None, input_delay=1.0, unswitched=None):
     """Window and stopband figures of one ratio set.
 
     As in equations (13) and (14) of the cited paper, the passband gain is
@@ -98,10 +102,10 @@ def window_figures(ratios, guard=0.0, freqs=None, reference_db=None, input_delay
     """
     grid = passband_grid() if freqs is None else freqs
     ref = ideal_reference_db() if reference_db is None else reference_db
-    band = response_db(ratios, grid, input_delay) - ref
+    band = response_db(ratios, grid, input_delay, unswitched) - ref
     low, high = WINDOW_DB[0] + guard, WINDOW_DB[1] - guard
     window_margin = float(min(high - band.max(), band.min() - low))
-    center, stop_low, stop_high = response_db(ratios, [CENTER_HZ, *STOP_HZ], input_delay)
+    center, stop_low, stop_high = response_db(ratios, [CENTER_HZ, *STOP_HZ], input_delay, unswitched)
     stop_margins = (float(center - stop_low - STOP_BAR_DB - guard),
                     float(center - stop_high - STOP_BAR_DB - guard))
     return {
