@@ -1,11 +1,12 @@
 # shimmer-wake build
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio rtl presets test signoff crossings clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets test signoff crossings clean
 
-all: deps tables ratio rtl presets
+all: deps tables ratio array rtl presets
 
 # Install the Python packages and check the installed tools
 deps: build/.deps tools
@@ -15,7 +16,7 @@ build/.deps:
 	mkdir -p build && touch $@
 
 tools:
-	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp $(KLAYOUT) $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Sweep gm/ID and gate delay tables from the kit models
@@ -32,6 +33,31 @@ ratio: build/ratio/cap_array.spice
 
 build/ratio/cap_array.spice: shimmer/ladder.py shimmer/ratio_search.py shimmer/cap_netlist.py
 	$(PYTHON) -m shimmer.ratio_search --out build/ratio
+
+# Evaluate every denominator set up to 150 units (about a minute, outside CI)
+enumerate:
+	$(PYTHON) -m shimmer.enumerate_ratios --guard 0.0 --guard 0.1 --bound 150 --out doc/ratio_enumeration.md
+
+# Draw the unit array: the kit's MIM unit from its PCell, then the array from the chosen set
+array: build/array/cap_array.gds build/array/cap_array.spice build/array/rules.log
+
+build/array/cap_cmim.gds: tools/cmim_unit.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CMIM_OUT=$@ $(KLAYOUT) -zz -r tools/cmim_unit.py
+
+build/array/cap_array.gds: tools/draw_array.py shimmer/array_plan.py shimmer/cap_netlist.py build/array/cap_cmim.gds build/ratio/cap_array.spice
+	$(PYTHON) tools/draw_array.py --chosen build/ratio/chosen.json --unit build/array/cap_cmim.gds --out $@
+
+build/array/cap_array.spice: shimmer/cap_netlist.py build/ratio/cap_array.spice
+	$(PYTHON) -m shimmer.cap_netlist build/ratio/chosen.json $@ --bare
+
+# Measure LU.b and the wide-metal spacing rules on the drawn array
+build/array/rules.log: tools/rule_check.py build/array/cap_array.gds
+	$(PYTHON) tools/rule_check.py build/array/cap_array.gds > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@ && tail -1 $@
+
+# Picture of the drawn array for the documentation
+doc/cap_array.png: tools/draw_array.py build/array/cap_array.gds
+	$(PYTHON) tools/draw_array.py --chosen build/ratio/chosen.json --unit build/array/cap_cmim.gds --out build/array/cap_array.gds --png $@
 
 # Compile the trim controller for d_cosim
 rtl:

@@ -35,7 +35,8 @@ def check_netlist(text, counts):
     assert " m=" not in text and "\nm=" not in text
     active = 2 * sum(units.values())
     dummies = len(re.findall(r"^xdummy_\d+ vss vss cap_cmim w=7u l=7u$", text, re.M))
-    assert dummies == cap_netlist.dummy_plan(active)[2]
+    assert dummies == cap_netlist.dummy_plan(units)[2]
+    assert f"{active} active units" in text
     expected_ports = [f"{n}_{p}_{h}" for h in ("p", "n") for n in cap_netlist.CAPACITORS for p in ("t", "b")]
     assert subckt_ports(text) == expected_ports + ["vss"]
 
@@ -58,8 +59,19 @@ def test_parasitics_scale_with_units():
 
 
 def test_dummy_plan_counts():
-    print("dummy ring and fill of a 270-unit array")
-    assert cap_netlist.dummy_plan(270) == (16, 17, 2 + 2 * (16 + 17) + 4)
+    print("dummy rings and fill of the paper's set")
+    units = cap_netlist.capacitor_counts(ladder.PAPER_SET)
+    rows, columns, dummies = cap_netlist.dummy_plan(units)
+    assert rows % 2 == 1
+    assert rows * columns - dummies == 2 * sum(units.values())
+    assert dummies >= 2 * (2 * rows + columns - 4)
+
+
+def test_bare_netlist():
+    print("devices-only netlist for layout versus schematic")
+    text = cap_netlist.netlist(ladder.PAPER_SET, parasitics=False)
+    check_netlist(text, ladder.PAPER_SET)
+    assert "cparasitic" not in text
 
 
 def test_committed_array():
