@@ -20,6 +20,17 @@ def plan_rows(units, columns):
     return (empty_slots(units, columns) + sum(units.values())) // columns
 
 
+def priority(units):
+    """Capacitor names, those of the smallest integrators first.
+
+    A capacitor's integrator is the one named by its first letter. Its summing
+    node sees the wiring against the smallest feedback capacitor, so these
+    nets take the places with the shortest top-plate routing.
+    """
+    names = list(units)
+    return sorted(names, key=lambda name: (units.get(name[0], units[name]), units[name], names.index(name)))
+
+
 def half_plan(units, columns=None):
     """Grid of one half: rows (odd count) of capacitor names, DUMMY where no unit sits.
 
@@ -27,11 +38,12 @@ def half_plan(units, columns=None):
     there, and every other unit goes in a pair at the same distance above and
     below it, in one column. Pairs left over on the middle row take two of its
     places. Row 0 is the bottom and column 0 is next to the centre line.
+    Capacitors in priority order fill each row from the outer column inward
+    and the rows from the middle outward.
     """
-    names = list(units)
+    names = priority(units)
     singles = [name for name in names if units[name] % 2]
     pairs = [name for name in names for _ in range(units[name] // 2)]
-    total = sum(units.values())
     if columns is None:
         candidates = range(max(len(singles), 1), len(singles) + 5)
         columns = min(candidates, key=lambda c: (empty_slots(units, c) + 2 * abs(plan_rows(units, c) - c), c))
@@ -41,15 +53,16 @@ def half_plan(units, columns=None):
     while pairs and len(middle) + 2 <= columns:
         middle += [pairs[0], pairs[0]]
         pairs.pop(0)
-    middle += [DUMMY] * (columns - len(middle))
+    middle = [DUMMY] * (columns - len(middle)) + middle[::-1]
 
     # Stack the pairs outward, one row pair at a time
     offsets = []
     while pairs:
-        offsets.append(pairs[:columns] + [DUMMY] * max(0, columns - len(pairs)))
+        chunk = pairs[:columns]
+        offsets.append([DUMMY] * (columns - len(chunk)) + chunk[::-1])
         pairs = pairs[columns:]
     height = len(offsets)
-    grid = [list(reversed_row) for reversed_row in reversed(offsets)] + [middle] + [list(row) for row in offsets]
+    grid = [list(row) for row in reversed(offsets)] + [middle] + [list(row) for row in offsets]
     if len(grid) != 2 * height + 1:
         raise AssertionError("plan rows lost")
     return grid

@@ -83,3 +83,27 @@ def test_drawing_keeps_own_rules(tmp_path):
     library, _, _ = draw_array.draw(UNITS, unit_cell(tmp_path / "unit.gds"))
     library.write_gds(tmp_path / "array.gds")
     assert rule_check.main([str(tmp_path / "array.gds"), "--cell", "cap_array"]) == 0
+
+
+def test_smallest_integrator_sits_beside_middle_row():
+    print("paper's set: the smallest integrator's capacitors within one row of the middle")
+    grid = array_plan.full_plan(UNITS)["p"]
+    middle = len(grid) // 2
+    smallest = min("abdefg", key=lambda name: UNITS[name])
+    rows = {i for i, row in enumerate(grid) for name in row if name != array_plan.DUMMY and name[0] == smallest}
+    assert rows and all(abs(row - middle) <= 1 for row in rows)
+
+
+def test_collectors_span_only_their_tracks(tmp_path):
+    print("drawn paper's set: every top collector ends at its outermost tracks")
+    _, _, shapes = draw_array.draw(UNITS, unit_cell(tmp_path / "unit.gds"))
+    tracks, collectors = {}, {}
+    for net, kind, layer, x0, y0, x1, y1 in shapes:
+        if kind == "top" and layer == draw_array.METAL3:
+            tracks.setdefault(net, []).append((y0 + y1) / 2)
+        if kind == "top" and layer == draw_array.METAL2:
+            collectors[net] = (y0, y1)
+    assert set(collectors) == set(tracks)
+    for net, (low, high) in collectors.items():
+        assert low >= min(tracks[net]) - draw_array.TOP_TRACK
+        assert high <= max(max(tracks[net]) + draw_array.TOP_TRACK, min(tracks[net]) + draw_array.TOP_COLLECTOR_MINIMUM) + 1e-9

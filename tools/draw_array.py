@@ -13,13 +13,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from shimmer import array_plan, cap_netlist  # noqa: E402
 
 # Layers of SG13G2 (number, datatype)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 VIA4 = (66, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
+METAL2_TEXT = (10, 25)
 METAL5_TEXT = (67, 25)
 TOPMETAL1_TEXT = (126, 25)
 
@@ -31,27 +34,38 @@ TOP_PLATE = (0.35, 6.65)
 COLUMN_GAP = 1.0
 PITCH_X = PLATE + COLUMN_GAP
 
-# Routing: top plates on TopMetal1 stubs, TopMetal2 tracks and TopMetal1
+# Routing: top plates on TopMetal1 stubs, thin Metal3 tracks and Metal2
 # collectors outside each half; bottom plates on Metal5 stubs, Metal4 tracks
-# and Metal5 collectors in the channel between the halves.
-TOP_STUB = 1.9
-TOP_TRACK = 2.0
-TOP_TRACK_PITCH = 4.0
-TOP_COLLECTOR = 1.9
-TOP_COLLECTOR_PITCH = 3.6
-TOPVIA2_SIDE = 0.9
+# and Metal5 collectors in the channel between the halves. The top nets run
+# on the lower metals because a narrow line there couples far less to its
+# neighbour than a TopMetal2 track at its minimum width and space.
+TOP_STUB = 1.64
+TOP_TRACK = 0.3
+TOP_TRACK_PITCH = 1.6
+TOP_COLLECTOR = 0.3
+TOP_COLLECTOR_PITCH = 1.5
+TOP_COLLECTOR_MINIMUM = 1.0
+TOP_BAND_END = 1.5
+TOP_PAD_M5 = 0.9
+TOP_PAD_M4 = 0.5
+VIAN_SIDE = 0.19
 BOTTOM_STUB = 0.3
 BOTTOM_TRACK = 0.3
-BOTTOM_TRACK_PITCH = 0.6
+BOTTOM_TRACK_PITCH = 1.0
 BOTTOM_COLLECTOR = 0.3
-BOTTOM_COLLECTOR_PITCH = 0.6
+BOTTOM_COLLECTOR_PITCH = 1.2
 VIA4_SIDE = 0.19
 TOPVIA1_SIDE = 0.42
+TOPVIA1_ENCLOSURE = 0.42
 CLEARANCE = 1.0
 
 # Dummy ties
 DUMMY_BAR_M5 = 2.0
 DUMMY_BAR_TM1 = 1.9
+DUMMY_TIE = 0.5
+DUMMY_TAB = 1.5
+DUMMY_VIA_INSET = 0.63
+DUMMY_PAD = 1.0
 
 
 def rect(cell, layer, x0, y0, x1, y1, record=None, net=None, kind=None):
@@ -95,7 +109,7 @@ def gap_heights(grid):
         bottoms = {n for n in grid[index + 1] if n != array_plan.DUMMY}
         height = CLEARANCE
         if tops:
-            height += len(tops) * TOP_TRACK_PITCH - (TOP_TRACK_PITCH - TOP_TRACK) + CLEARANCE
+            height += len(tops) * TOP_TRACK_PITCH - (TOP_TRACK_PITCH - TOP_TRACK) + TOP_BAND_END
         if bottoms:
             height += len(bottoms) * BOTTOM_TRACK_PITCH - (BOTTOM_TRACK_PITCH - BOTTOM_TRACK) + CLEARANCE
         heights.append(height)
@@ -121,6 +135,7 @@ def draw(units, unit_gds, columns=None):
     heights = gap_heights(grid)
     row_y = np.concatenate([[0.0], np.cumsum(np.array(heights) + PLATE)])
     top_order = [f"{name}" for name in cap_netlist.CAPACITORS]
+    priority = array_plan.priority(units)
     bottom_order = list(top_order)
 
     # Place the columns: the channel holds one bottom collector per capacitor and half
@@ -137,7 +152,7 @@ def draw(units, unit_gds, columns=None):
         return side(half) * (BOTTOM_COLLECTOR_PITCH + bottom_order.index(name) * BOTTOM_COLLECTOR_PITCH)
 
     def top_collector_x(half, name):
-        return side(half) * (outer + CLEARANCE + TOP_COLLECTOR / 2 + top_order.index(name) * TOP_COLLECTOR_PITCH)
+        return side(half) * (outer + CLEARANCE + TOP_COLLECTOR / 2 + priority.index(name) * TOP_COLLECTOR_PITCH)
 
     # Place every unit, dummies too
     for half in array_plan.HALVES:
@@ -147,12 +162,18 @@ def draw(units, unit_gds, columns=None):
                 y = row_y[row] + PLATE_MARGIN
                 top.add(gdstk.Reference(unit_cell, (x, y)))
 
-    # Route each unit's plates to tracks in the gaps above and below its row
+    # Route each unit's plates to tracks in the gaps above and below its row.
+    # The net whose units start farthest out takes the track nearest the
+    # plates, so that no stub passes under another net's track.
     top_tracks, bottom_tracks = {}, {}
     for half in array_plan.HALVES:
         for row in range(rows):
-            names = [n for n in grid[row] if n != array_plan.DUMMY]
-            ordered = [n for n in top_order if n in names]
+            columns = {}
+            for column, name in enumerate(grid[row]):
+                if name != array_plan.DUMMY:
+                    columns.setdefault(name, []).append(column)
+            top_rank = sorted(columns, key=lambda n: (-min(columns[n]), top_order.index(n)))
+            bottom_rank = sorted(columns, key=lambda n: (max(columns[n]), top_order.index(n)))
             for column, name in enumerate(grid[row]):
                 if name == array_plan.DUMMY:
                     continue
@@ -162,15 +183,19 @@ def draw(units, unit_gds, columns=None):
                 plate_bottom = row_y[row]
                 record_plates(shapes, net, half, x, row_y[row] + PLATE / 2)
 
-                # Top plate up to its TopMetal2 track
-                track_y = row_y[row] + PLATE + CLEARANCE + TOP_TRACK / 2 + ordered.index(net) * TOP_TRACK_PITCH
+                # Top plate up to its Metal3 track through a via stack
+                track_y = row_y[row] + PLATE + CLEARANCE + TOP_TRACK / 2 + top_rank.index(net) * TOP_TRACK_PITCH
                 rect(top, TOPMETAL1, x - TOP_STUB / 2, plate_top - 1.0, x + TOP_STUB / 2,
-                     track_y + TOP_STUB / 2, shapes, net_of(net, "t", half), "top")
-                square(top, TOPVIA2, x, track_y, TOPVIA2_SIDE)
+                     track_y + TOPVIA1_SIDE / 2 + TOPVIA1_ENCLOSURE, shapes, net_of(net, "t", half), "top")
+                square(top, TOPVIA1, x, track_y, TOPVIA1_SIDE)
+                square(top, METAL5, x, track_y, TOP_PAD_M5, shapes, net_of(net, "t", half), "top")
+                square(top, VIA4, x, track_y, VIA4_SIDE)
+                square(top, METAL4, x, track_y, TOP_PAD_M4, shapes, net_of(net, "t", half), "top")
+                square(top, VIA3, x, track_y, VIAN_SIDE)
                 top_tracks.setdefault((half, net, track_y), []).append(x)
 
                 # Bottom plate down to its Metal4 track
-                track_y = plate_bottom - CLEARANCE - BOTTOM_TRACK / 2 - ordered.index(net) * BOTTOM_TRACK_PITCH
+                track_y = plate_bottom - CLEARANCE - BOTTOM_TRACK / 2 - bottom_rank.index(net) * BOTTOM_TRACK_PITCH
                 rect(top, METAL5, x - BOTTOM_STUB / 2, plate_bottom + 0.1, x + BOTTOM_STUB / 2,
                      track_y - BOTTOM_TRACK / 2, shapes, net_of(net, "b", half), "bottom")
                 square(top, VIA4, x, track_y, VIA4_SIDE)
@@ -181,9 +206,9 @@ def draw(units, unit_gds, columns=None):
     for (half, name, y), xs in top_tracks.items():
         inner = min(xs, key=abs)
         end = top_collector_x(half, name)
-        rect(top, TOPMETAL2, inner - side(half) * TOP_STUB / 2, y - TOP_TRACK / 2, end + side(half) * TOP_COLLECTOR / 2,
+        rect(top, METAL3, inner - side(half) * TOP_PAD_M4 / 2, y - TOP_TRACK / 2, end + side(half) * TOP_COLLECTOR / 2,
              y + TOP_TRACK / 2, shapes, net_of(name, "t", half), "top")
-        square(top, TOPVIA2, end, y, TOPVIA2_SIDE)
+        square(top, VIA2, end, y, VIAN_SIDE)
         top_span.setdefault((half, name), []).append(y)
 
     # Run bottom tracks inward to their collectors
@@ -196,22 +221,23 @@ def draw(units, unit_gds, columns=None):
         square(top, VIA4, end, y, VIA4_SIDE)
         bottom_span.setdefault((half, name), []).append(y)
 
-    # Draw the collectors with their port labels
-    label_y = row_y[-1] + PLATE
+    # Draw the collectors over their own tracks only, with the port labels at their upper ends
     for (half, name), ys in top_span.items():
         x = top_collector_x(half, name)
-        rect(top, TOPMETAL1, x - TOP_COLLECTOR / 2, min(ys) - TOP_COLLECTOR / 2, x + TOP_COLLECTOR / 2,
-             label_y + TOP_COLLECTOR, shapes, net_of(name, "t", half), "top")
-        top.add(gdstk.Label(net_of(name, "t", half), (x, label_y), layer=TOPMETAL1_TEXT[0],
-                            texttype=TOPMETAL1_TEXT[1]))
+        low, high = min(ys) - TOP_TRACK / 2, max(max(ys) + TOP_TRACK / 2, min(ys) + TOP_COLLECTOR_MINIMUM)
+        rect(top, METAL2, x - TOP_COLLECTOR / 2, low, x + TOP_COLLECTOR / 2, high, shapes, net_of(name, "t", half), "top")
+        top.add(gdstk.Label(net_of(name, "t", half), (x, max(ys)), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
     for (half, name), ys in bottom_span.items():
         x = bottom_collector_x(half, name)
         rect(top, METAL5, x - BOTTOM_COLLECTOR / 2, min(ys) - 0.3, x + BOTTOM_COLLECTOR / 2,
-             max(ys) + 0.3 + (half == "p") * 0.0, shapes, net_of(name, "b", half), "bottom")
+             max(ys) + 0.3, shapes, net_of(name, "b", half), "bottom")
         top.add(gdstk.Label(net_of(name, "b", half), (x, max(ys)), layer=METAL5_TEXT[0],
                             texttype=METAL5_TEXT[1]))
 
-    # Tie the dummies together and their plates to each other
+    # Tie the dummies together and their plates to each other. A vertical tie
+    # crosses a row gap under the top tracks, so it is a narrow Metal5 bar, and
+    # a TopMetal1 tab with its own TopVia1 joins the top plate on the side of
+    # the gap that no track uses.
     for half in array_plan.HALVES:
         for row in range(rows):
             for column in range(slots):
@@ -225,8 +251,23 @@ def draw(units, unit_gds, columns=None):
                     square(top, TOPVIA1, (x + x_next) / 2, y, TOPVIA1_SIDE)
                 if row + 1 < rows and grid[row + 1][column] == array_plan.DUMMY:
                     y_next = row_y[row + 1] + PLATE / 2
-                    rect(top, METAL5, x - DUMMY_BAR_M5 / 2, y, x + DUMMY_BAR_M5 / 2, y_next, shapes, "vss", "dummy")
-                    rect(top, TOPMETAL1, x - DUMMY_BAR_TM1 / 2, y, x + DUMMY_BAR_TM1 / 2, y_next, shapes, "vss", "dummy")
+                    rect(top, METAL5, x - DUMMY_TIE / 2, y, x + DUMMY_TIE / 2, y_next, shapes, "vss", "dummy")
+                    lower_free = all(n == array_plan.DUMMY for n in grid[row][:column + 1])
+                    upper_free = all(n == array_plan.DUMMY for n in grid[row + 1][column:])
+                    if lower_free == upper_free:
+                        rect(top, TOPMETAL1, x - DUMMY_BAR_TM1 / 2, y, x + DUMMY_BAR_TM1 / 2, y_next,
+                             shapes, "vss", "dummy")
+                        continue
+                    if lower_free:
+                        tab = row_y[row] + PLATE + DUMMY_TAB
+                        rect(top, TOPMETAL1, x - DUMMY_BAR_TM1 / 2, y, x + DUMMY_BAR_TM1 / 2, tab, shapes, "vss", "dummy")
+                        via_y = tab - DUMMY_VIA_INSET
+                    else:
+                        tab = row_y[row + 1] - DUMMY_TAB
+                        rect(top, TOPMETAL1, x - DUMMY_BAR_TM1 / 2, tab, x + DUMMY_BAR_TM1 / 2, y_next, shapes, "vss", "dummy")
+                        via_y = tab + DUMMY_VIA_INSET
+                    square(top, METAL5, x, via_y, DUMMY_PAD)
+                    square(top, TOPVIA1, x, via_y, TOPVIA1_SIDE)
 
     # Join the two rings across the channel on their top rows, over the bottom collectors
     y = row_y[-1] + PLATE / 2
@@ -267,13 +308,14 @@ def crossings(shapes):
     return found
 
 
-def render(library, path):
+def render(library, path, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    colours = {METAL4: "tab:green", METAL5: "tab:blue", TOPMETAL1: "tab:orange", TOPMETAL2: "tab:red", (36, 0): "grey"}
+    colours = {METAL2: "tab:purple", METAL3: "tab:red", METAL4: "tab:green", METAL5: "tab:blue", TOPMETAL1: "tab:orange",
+               (36, 0): "grey"}
     cell = library["cap_array"].copy("render")
     cell.flatten()
     figure, axes = plt.subplots(figsize=(5, 4.5), dpi=100)
@@ -284,8 +326,8 @@ def render(library, path):
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("cap_array (M4 green, M5 blue, TM1 orange, TM2 red)", fontsize=9)
+    axes.set_xlabel(f"um (tools/draw_array.py --png, from {source})")
+    axes.set_title("cap_array (M2 purple, M3 red, M4 green, M5 blue, TM1 orange)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -317,7 +359,7 @@ def main(argv=None):
     (x0, y0), (x1, y1) = library["cap_array"].bounding_box()
     print(f"wrote {out}: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
     if args.png:
-        render(library, args.png)
+        render(library, args.png, args.chosen)
         print(f"wrote {args.png}")
     return 0
 
