@@ -39,16 +39,13 @@ enumerate:
 	$(PYTHON) -m shimmer.enumerate_ratios --guard 0.0 --guard 0.1 --bound 150 --out doc/ratio_enumeration.md
 
 # Draw the unit array: the kit's MIM unit from its PCell, then the array from the chosen set
-array: build/array/cap_array.gds build/array/cap_array.spice build/array/rules.log
+array: build/array/cap_array.gds build/array/rules.log
 
 build/array/cap_cmim.gds: tools/cmim_unit.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CMIM_OUT=$@ $(KLAYOUT) -zz -r tools/cmim_unit.py
 
 build/array/cap_array.gds: tools/draw_array.py shimmer/array_plan.py shimmer/cap_netlist.py build/array/cap_cmim.gds build/ratio/cap_array.spice
 	$(PYTHON) tools/draw_array.py --chosen build/ratio/chosen.json --unit build/array/cap_cmim.gds --out $@
-
-build/array/cap_array.spice: shimmer/cap_netlist.py build/ratio/cap_array.spice
-	$(PYTHON) -m shimmer.cap_netlist build/ratio/chosen.json $@ --bare
 
 # Measure LU.b and the wide-metal spacing rules on the drawn array
 build/array/rules.log: tools/rule_check.py build/array/cap_array.gds

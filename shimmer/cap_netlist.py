@@ -13,14 +13,6 @@ CAPACITORS = ("a", "a1d", "a1x", "a1y", "a2", "a3", "a4", "b", "b1", "b2",
               "f", "f1", "f2", "f3", "g", "g1", "g2")
 UNIT = "cap_cmim w=7u l=7u"
 
-# Plate parasitics to substrate per unit, from the area and fringe terms of
-# the kit's own extraction table. The bottom plate is a Metal5 square of
-# 8.2 um (7 um plus the 0.6 um MIM surround), 67 um2 x 7.1 aF/um2 plus
-# 33 um x 27.5 aF/um = 1.4 fF. The top plate strap is taken as 10 um of
-# TopMetal1 at 1.64 um, 16 um2 x 5.6 aF/um2 plus 23 um x 37.4 aF/um = 1.0 fF.
-BOTTOM_PLATE_F = 1.4e-15
-TOP_PLATE_F = 1.0e-15
-
 
 def capacitor_counts(counts):
     """Units of each array capacitor, with A1 used three times."""
@@ -34,7 +26,7 @@ def dummy_plan(units):
     return len(plan["p"]), sum(len(grid[0]) for grid in plan.values()), dummies
 
 
-def netlist(counts, guard_db=None, seed=None, parasitics=True):
+def netlist(counts, guard_db=None, seed=None):
     units = capacitor_counts(counts)
     if min(units.values()) < 1:
         raise ValueError("every capacitor needs at least one unit")
@@ -50,14 +42,7 @@ def netlist(counts, guard_db=None, seed=None, parasitics=True):
     lines += [
         f"* {active} active units in a {rows} x {columns} plan with {dummies} dummies (rings and fill)",
     ]
-    if parasitics:
-        lines += [
-            f"* Plate parasitics per unit: bottom {BOTTOM_PLATE_F * 1e15:.1f} fF and top wiring "
-            f"{TOP_PLATE_F * 1e15:.1f} fF to substrate, estimated from the",
-            "* Metal5 and TopMetal1 area and fringe terms of the kit extraction table, as the kit's cparasitic",
-        ]
-    else:
-        lines.append("* Devices only, for layout versus schematic")
+    lines.append("* Devices only: the extraction of the drawn array carries its plate and wiring parasitics")
     lines.append("")
 
     # List the ports, both plates of every capacitor, half by half
@@ -73,9 +58,6 @@ def netlist(counts, guard_db=None, seed=None, parasitics=True):
             lines.append(f"* {name.upper()} {half}, {count} units")
             for index in range(1, count + 1):
                 lines.append(f"xc_{name}_{half}_{index} {top} {bottom} {UNIT}")
-            if parasitics:
-                lines.append(f"xpb_{name}_{half} {bottom} vss cparasitic c={count * BOTTOM_PLATE_F:.4g}")
-                lines.append(f"xpt_{name}_{half} {top} vss cparasitic c={count * TOP_PLATE_F:.4g}")
 
     lines.append("* Dummy units")
     for index in range(1, dummies + 1):
@@ -88,7 +70,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("chosen", help="chosen.json from shimmer.ratio_search")
     parser.add_argument("output", help="netlist to write")
-    parser.add_argument("--bare", action="store_true", help="leave out the estimated plate parasitics")
     args = parser.parse_args(argv)
     record = json.loads(pathlib.Path(args.chosen).read_text())
     counts = record["counts"]
@@ -96,7 +77,7 @@ def main(argv=None):
     if missing:
         print(f"error: {args.chosen} lacks counts for {', '.join(missing)}", file=sys.stderr)
         return 1
-    text = netlist(counts, record.get("guard_db"), record.get("seed"), parasitics=not args.bare)
+    text = netlist(counts, record.get("guard_db"), record.get("seed"))
     pathlib.Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(args.output).write_text(text)
     print(f"wrote {args.output}")

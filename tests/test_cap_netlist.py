@@ -49,15 +49,6 @@ def test_paper_set_netlist():
     assert sum(instance_counts(text).values()) == 2 * (133 + 2)
 
 
-def test_parasitics_scale_with_units():
-    print("plate parasitics follow the unit count")
-    text = cap_netlist.netlist(ladder.PAPER_SET)
-    bottom = re.search(r"^xpb_f2_n f2_b_n vss cparasitic c=(\S+)$", text, re.M).group(1)
-    top = re.search(r"^xpt_a_p a_t_p vss cparasitic c=(\S+)$", text, re.M).group(1)
-    assert float(bottom) == pytest.approx(10 * cap_netlist.BOTTOM_PLATE_F)
-    assert float(top) == pytest.approx(7 * cap_netlist.TOP_PLATE_F)
-
-
 def test_dummy_plan_counts():
     print("dummy rings and fill of the paper's set")
     units = cap_netlist.capacitor_counts(ladder.PAPER_SET)
@@ -67,9 +58,9 @@ def test_dummy_plan_counts():
     assert dummies >= 2 * (2 * rows + columns - 4)
 
 
-def test_bare_netlist():
-    print("devices-only netlist for layout versus schematic")
-    text = cap_netlist.netlist(ladder.PAPER_SET, parasitics=False)
+def test_devices_only():
+    print("devices-only netlist, parasitics left to the extraction")
+    text = cap_netlist.netlist(ladder.PAPER_SET)
     check_netlist(text, ladder.PAPER_SET)
     assert "cparasitic" not in text
 
