@@ -10,47 +10,47 @@ xp3 vfr vcb vdd vdd sg13_lv_pmos w=6u l=1u ng=1        $ 5 uA into the fold refe
 xrf vfr vss vss rppd w=0.5u l=46u b=1                   $ 48 kOhm, fold nodes near 0.25 V, tracks the sink vdsat
 
 * input pair and tail
-xp4 tail vcb vdd vdd sg13_lv_pmos w=132u l=1u ng=22    $ 110 uA, 22 times the diode
-xp1a fn inp tail tail sg13_lv_pmos w=96u l=0.3u ng=16  $ gm/ID 20 at 55 uA for 1.1 mS, short L for input capacitance
-xp1b fp inn tail tail sg13_lv_pmos w=96u l=0.3u ng=16  $ as xp1a
+xp4 tail vcb vdd vdd sg13_lv_pmos w=288u l=1u ng=48    $ 240 uA, 48 times the diode, the gm that the coupled A-D-F mode needs
+xp1a fn inp tail tail sg13_lv_pmos w=480u l=0.18u ng=48  $ gm/ID 25 at 120 uA for 3 mS, its 0.2 pF is under 10% of the summing node
+xp1b fp inn tail tail sg13_lv_pmos w=480u l=0.18u ng=48  $ as xp1a
 
 * fold sinks
-xn1a fp ib vss vss sg13_lv_nmos w=32u l=1u ng=16       $ 80 uA, pair current plus the 25 uA branch
-xn1b fn ib vss vss sg13_lv_nmos w=32u l=1u ng=16  $ as xn1a
+xn1a fp ib vss vss sg13_lv_nmos w=66u l=1u ng=33       $ 165 uA, half the pair plus the branch, which is about 30 uA at tt and 15 uA at ss_cold
+xn1b fn ib vss vss sg13_lv_nmos w=66u l=1u ng=33  $ as xn1a
 
 * NMOS cascodes, gates boosted
-xn7a outp gp fp vss sg13_lv_nmos w=16u l=0.3u ng=8     $ gm/ID 20 at 25 uA, keeps vdsat low at ff and 1.08 V
-xn7b outn gn fn vss sg13_lv_nmos w=16u l=0.3u ng=8  $ as xn7a
+xn7a outp gp fp vss sg13_lv_nmos w=50u l=0.5u ng=10    $ weak inversion at the branch current, low vdsat for the output swing
+xn7b outn gn fn vss sg13_lv_nmos w=50u l=0.5u ng=10  $ as xn7a
 
 * PMOS cascodes and tops
-xp6a outp vcp sp vdd sg13_lv_pmos w=30u l=0.5u ng=10   $ gm/ID 16 at 25 uA, L 0.5u for gm ro near 100
-xp6b outn vcp sn vdd sg13_lv_pmos w=30u l=0.5u ng=10  $ as xp6a
-xp5a sp cmc vdd vdd sg13_lv_pmos w=30u l=1u ng=5       $ 25 uA with cmc at vcb, L 1u for output resistance
-xp5b sn cmc vdd vdd sg13_lv_pmos w=30u l=1u ng=5  $ as xp5a
+xp6a outp vcp sp vdd sg13_lv_pmos w=60u l=0.5u ng=10    $ short and narrow for less output capacitance
+xp6b outn vcp sn vdd sg13_lv_pmos w=60u l=0.5u ng=10  $ as xp6a
+xp5a sp cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=9       $ nine times the diode, the common-mode loop trims it to the branch current
+xp5b sn cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=9  $ as xp5a
 
 * gain-boost amplifier for fp
-xpat tp vcb vdd vdd sg13_lv_pmos w=3u l=1u ng=1        $ 2.5 uA tail
-xpa1 d1p vfr tp tp sg13_lv_pmos w=3u l=0.5u ng=1       $ gm/ID 20 at 1.25 uA, 26 uS
-xpa2 d2p fp tp tp sg13_lv_pmos w=3u l=0.5u ng=1  $ as xpa1
-xna1 d1p d1p vss vss sg13_lv_nmos w=1.5u l=2u ng=1     $ pull-down mirror, L 2u for an aux gain near 50
-xnam gp d1p vss vss sg13_lv_nmos w=1.5u l=2u ng=1  $ as xna1
-xna2 d2p d2p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1   $ short L keeps the push path fast
-xnan mp d2p vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1  $ as xna2
-xpad mp mp vdd vdd sg13_lv_pmos w=3u l=1u ng=1         $ mirror pole near 90 MHz
-xpam gp mp vdd vdd sg13_lv_pmos w=3u l=1u ng=1  $ as xpad
-xca1 gp vss cap_cmim w=7u l=7u                          $ two units put the aux crossover near 25 MHz, below its mirror poles
-xca2 gp vss cap_cmim w=7u l=7u
+xpat tp vcb vdd vdd sg13_lv_pmos w=12u l=1u ng=2       $ 10 uA tail, twice the diode
+xpa1 d1p vfr tp tp sg13_lv_pmos w=3u l=0.35u ng=1      $ gm/ID 20 at 5 uA, 100 uS
+xpa2 d2p fp tp tp sg13_lv_pmos w=3u l=0.35u ng=1  $ as xpa1
+xna1 d1p d1p vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1   $ pull-down mirror, long L for a booster gain near 50
+xnam gp d1p vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xna2 d2p d2p vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xnan mp d2p vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xpad mp mp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1      $ push mirror, short L keeps its pole far above the crossover
+xpam gp mp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1  $ as xpad
+xca1 gp vss cap_cmim w=7u l=7u                          $ two units keep the booster crossover below the hold-phase crossover of F
+xca2 gp vss cap_cmim w=7u l=7u  $ as xca1
 
 * gain-boost amplifier for fn
-xpbt tn vcb vdd vdd sg13_lv_pmos w=3u l=1u ng=1  $ as xpam
-xpb1 d1n vfr tn tn sg13_lv_pmos w=3u l=0.5u ng=1  $ as xpa2
-xpb2 d2n fn tn tn sg13_lv_pmos w=3u l=0.5u ng=1  $ as xpb1
-xnb1 d1n d1n vss vss sg13_lv_nmos w=1.5u l=2u ng=1  $ as xnam
-xnbm gn d1n vss vss sg13_lv_nmos w=1.5u l=2u ng=1  $ as xnb1
-xnb2 d2n d2n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1  $ as xnan
-xnbn mn d2n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1  $ as xnb2
-xpbd mn mn vdd vdd sg13_lv_pmos w=3u l=1u ng=1  $ as xpbt
-xpbm gn mn vdd vdd sg13_lv_pmos w=3u l=1u ng=1  $ as xpbd
-xcb1 gn vss cap_cmim w=7u l=7u
-xcb2 gn vss cap_cmim w=7u l=7u
+xpbt tn vcb vdd vdd sg13_lv_pmos w=12u l=1u ng=2  $ as xpat
+xpb1 d1n vfr tn tn sg13_lv_pmos w=3u l=0.35u ng=1  $ as xpa1
+xpb2 d2n fn tn tn sg13_lv_pmos w=3u l=0.35u ng=1  $ as xpa1
+xnb1 d1n d1n vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xnbm gn d1n vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xnb2 d2n d2n vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xnbn mn d2n vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
+xpbd mn mn vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1  $ as xpad
+xpbm gn mn vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1  $ as xpad
+xcb1 gn vss cap_cmim w=7u l=7u  $ as xca1
+xcb2 gn vss cap_cmim w=7u l=7u  $ as xca1
 .ends ota_strong

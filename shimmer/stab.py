@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,12 +20,17 @@ INTEGRATORS = {
     "f": ("of", "x5", "sf", "cmcf"),
     "g": ("og", "x6", "sg", "cmcg"),
 }
+# OTA cell of each integrator
+CELLS = {"a": "ota_strong", "b": "ota_light", "d": "ota_strong", "e": "ota_light", "f": "ota_strong", "g": "ota_light"}
 PHASES = {"p1": "vdd", "p2": "0"}
 MAIN_PHASES = "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b"
 QUALIFIED_PHASES = ("p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b "
                     "p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b")
 CLOCK_PORTS = f"{MAIN_PHASES} {QUALIFIED_PHASES}"
 RUNS = ("dm", "im", "cm", "ic")
+# plates of the ping-pong A1 capacitors inside the filter, and the level each holds
+PING_PONG = {"a1xt": "vcmi", "a1xb": "vcmo", "a1yt": "vcmi", "a1yb": "vcmo"}
+BOOST_RUNS = ("bv", "bi")
 
 
 def filter_ports(probed):
@@ -43,13 +49,61 @@ def split_nets(probed):
     return nets + [f"{ota}_p", f"{ota}_n"]
 
 
-def deck(header, netlist, root, probed, phase, vdd):
+def subcircuit(text, name):
+    """The lines of one subcircuit definition, continuation lines joined."""
+    text = text.replace("\n+", " ")
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise MeasureError(f"no subcircuit {name}")
+    return match[0].splitlines()
+
+
+def boost_probe(netlist_text, cell):
+    """A copy of an OTA cell named CELL_boost, with the p-side booster output broken by a Tian probe.
+
+    The booster drives gp and the cascode gate becomes gpc. The probe is driven
+    from the global nets dvb and dib, so only the copy's one instance is probed.
+    """
+    lines = subcircuit(netlist_text, cell)
+    lines[0] = re.sub(rf"(?i)^\.subckt\s+{cell}\b", f".subckt {cell}_boost", lines[0])
+    gates = [k for k, line in enumerate(lines) if len(line.split()) > 5 and line.split()[2] == "gp"
+             and line.split()[5].lower() == "sg13_lv_nmos"]
+    if len(gates) != 1:
+        raise MeasureError(f"{cell}: {len(gates)} NMOS gates on gp, one cascode expected")
+    words = lines[gates[0]].split()
+    words[2] = "gpc"
+    lines[gates[0]] = " ".join(words)
+    probe = ["ezb ymb gp dvb 0 1", "vmb ymb gpc 0", "gzb 0 gp dib 0 1"]
+    return "\n".join(lines[:-1] + probe + lines[-1:]) + "\n"
+
+
+def boost_integrator(root, probed):
+    """The probed integrator's netlist with its OTA replaced by the probed copy."""
+    cell = CELLS[probed]
+    text = (Path(root) / "design" / f"integ_{probed}.spice").read_text()
+    pattern = rf"(?im)^(xota\s[^\n]*\s){cell}\s*$"
+    if len(re.findall(pattern, text)) != 1:
+        raise MeasureError(f"integ_{probed}: no single OTA instance of {cell}")
+    return re.sub(pattern, rf"\g<1>{cell}_boost", text)
+
+
+def deck(header, netlist, root, probed, phase, vdd, cells):
+    """The ac deck of one integrator frozen in one phase. cells is the netlist's text, for the probed OTA copy."""
     ota, state, _, _ = INTEGRATORS[probed]
+    ports = [name for name in INTEGRATORS if name != probed]
+    probe_cell = boost_probe(cells, CELLS[probed])
     lines = [
         f"stab {probed} frozen in {phase}",
         f".include {header}",
         f".include {netlist}",
-        *(f".include {root}/design/{name}.spice" for name in ("filter", "integ_a", "integ_b", "integ_d", "integ_e", "integ_f", "integ_g", "slicer")),
+        *(f".include {root}/design/{name}.spice" for name in ["filter"] + [f"integ_{name}" for name in ports] + ["slicer"]),
+        "",
+        "* probed integrator, its OTA with the p-side booster loop broken",
+        boost_integrator(root, probed).rstrip(),
+        probe_cell.rstrip(),
+        ".global dvb dib",
+        "vdvb dvb 0 dc 0 ac 0", "vdib dib 0 dc 0 ac 0",
+        "",
         "vdd vdd 0 {vdd}",
         "",
         "* references, and the clock held in one phase",
@@ -94,6 +148,12 @@ def deck(header, netlist, root, probed, phase, vdd):
         f"vmp ymp {state}p 0", f"vmn ymn {state}n 0",
         f"gzp 0 {ota}_p dip 0 1", f"gzn 0 {ota}_n din 0 1",
         "",
+        "* In a frozen phase one ping-pong A1 capacitor has both its switches open. At ss_cold",
+        "* the leakage of those switches is far below a picosiemens, so Newton lost both plates",
+        "* and every homotopy ended in NaN. Hold them at the levels that their charge keeps in",
+        "* operation. They carry no signal while frozen, so the margins do not see the ties.",
+        *(f"rpp{plate}{side} xfilt.{plate}{side} {level} 1g" for plate, level in PING_PONG.items() for side in "pn"),
+        "",
         "* Start the op search with every state net at mid-supply, and give the top plates",
         "* left floating by the frozen switches a 1 TOhm path. Without both, some cases",
         "* lose gmin and source stepping. A nodeset takes no parameters.",
@@ -108,6 +168,10 @@ def deck(header, netlist, root, probed, phase, vdd):
     for run in RUNS:
         amplitude = "0.5" if run in ("dm", "cm") else "1"
         lines += [f"alter v{run} acmag={amplitude}", "ac dec 20 100 10g", f"wrdata {run}.dat {vectors}", f"alter v{run} acmag=0"]
+    inner = f"xfilt.x{probed}.xota"
+    booster = f"v({inner}.gp) v({inner}.gpc) i(v.{inner}.vmb)"
+    for run, source in zip(BOOST_RUNS, ("vdvb", "vdib")):
+        lines += [f"alter {source} acmag=1", "ac dec 20 100 10g", f"wrdata {run}.dat {booster}", f"alter {source} acmag=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -176,6 +240,15 @@ def tian(voltage_run, current_run, mode):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def tian_booster(voltage_run, current_run):
+    """Loop gain of one booster from its voltage and current injections (booster side, cascode side, meter)."""
+    drive, load, _ = voltage_run
+    current = current_run[2]
+    tv = -drive / load
+    ti = (1 - current) / current
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def phase_margin(freq, loop):
     """Phase margin in degrees and the crossover, at the first downward unity crossing of |T|."""
     magnitude = np.abs(loop)
@@ -203,7 +276,13 @@ def analyse(folder):
     cm_margin, cm_cross = phase_margin(freq, tian(runs["cm"], runs["ic"], "cm"))
     out_p, out_n, _, _, _, _, sum_p, sum_n = runs["dm"]
     gain = float(20 * np.log10(np.abs((out_p[0] - out_n[0]) / (sum_p[0] - sum_n[0]))))
-    return {"pm_dm": dm_margin, "fc_dm": dm_cross, "pm_cm": cm_margin, "fc_cm": cm_cross, "gain_db": gain}
+    for run in BOOST_RUNS:
+        boost_freq, runs[run] = read_ac(Path(folder) / f"{run}.dat", 3)
+        if len(boost_freq) != len(freq) or not np.allclose(boost_freq, freq):
+            raise MeasureError(f"{run}.dat has other frequencies than the loop runs")
+    boost_margin, boost_cross = phase_margin(freq, tian_booster(runs["bv"], runs["bi"]))
+    return {"pm_dm": dm_margin, "fc_dm": dm_cross, "pm_cm": cm_margin, "fc_cm": cm_cross,
+            "pm_boost": boost_margin, "fc_boost": boost_cross, "gain_db": gain}
 
 
 def worst(cases):
@@ -225,12 +304,20 @@ def main(argv=None):
     except ValueError:
         raise SystemExit(f"stab: SIGNOFF_VDD is not a number ({supply})") from None
     root = Path(__file__).resolve().parent.parent
+    try:
+        cells = Path(netlist).read_text()
+    except OSError as error:
+        raise SystemExit(f"stab: cannot read the netlist ({error})") from None
     for name in args.only:
         cases = []
         for phase in PHASES:
             run_folder = Path(folder) / f"{name}_{phase}"
             run_folder.mkdir(parents=True, exist_ok=True)
-            (run_folder / "stab.sp").write_text(deck(header, netlist, root, name, phase, vdd))
+            try:
+                text = deck(header, netlist, root, name, phase, vdd, cells)
+            except MeasureError as error:
+                raise SystemExit(f"stab: integrator {name}: {error}")
+            (run_folder / "stab.sp").write_text(text)
             print(f"stab: integrator {name}, {phase} frozen", file=sys.stderr)
             done = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=run_folder, capture_output=True, text=True)
             log = done.stdout + done.stderr
@@ -242,8 +329,11 @@ def main(argv=None):
                 figures = analyse(run_folder)
             except MeasureError as error:
                 raise SystemExit(f"stab: integrator {name}, {phase}: {error}")
-            print(f"stab_{name}_{phase}: dm {figures['pm_dm']:.1f} deg at {figures['fc_dm'] / 1e6:.1f} MHz, "
-                  f"cm {figures['pm_cm']:.1f} deg at {figures['fc_cm'] / 1e6:.1f} MHz, ota gain {figures['gain_db']:.1f} dB")
+            print(f"stab_{name}_{phase}: ota gain {figures['gain_db']:.1f} dB, dm {figures['pm_dm']:.1f} deg at {figures['fc_dm'] / 1e6:.1f} MHz, "
+                  f"cm {figures['pm_cm']:.1f} deg at {figures['fc_cm'] / 1e6:.1f} MHz, "
+                  f"booster {figures['pm_boost']:.1f} deg at {figures['fc_boost'] / 1e6:.1f} MHz")
+            print(f"pm_boost_{name}_{phase}_deg = {figures['pm_boost']:.4g}")
+            print(f"pm_boost_deg = {figures['pm_boost']:.4g}")
             cases.append(figures)
         lowest = worst(cases)
         print(f"pm_dm_{name}_deg = {lowest['pm_dm']:.4g}")

@@ -121,6 +121,7 @@ def test_read_ac_rejects_bad_files(tmp_path):
 
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = (ROOT / "cells/ota_strong.spice").read_text() + (ROOT / "cells/ota_light.spice").read_text()
 STATE_OF_OTA = {ota: state for ota, state, _, _ in stab.INTEGRATORS.values()}
 
 
@@ -154,7 +155,7 @@ def test_clock_instance_follows_clkgen_ports():
     print("every clock net lands on the clkgen port of its own name")
     ports = subckt_ports(ROOT / "cells/clkgen.spice", "clkgen")
     for phase in stab.PHASES:
-        nets = instance(stab.deck("header", "netlist", ROOT, "a", phase, 1.2), "xclk")
+        nets = instance(stab.deck("header", "netlist", ROOT, "a", phase, 1.2, CELLS), "xclk")
         assert nets == ["vdd", "0"] + ports[2:]
 
 
@@ -162,7 +163,7 @@ def test_filter_instance_splits_only_the_probed_loop():
     print("filter ports carry their own nets, apart from the split outputs")
     ports = subckt_ports(ROOT / "design/filter.spice", "filter")
     for probed, (ota, state, _, _) in stab.INTEGRATORS.items():
-        nets = instance(stab.deck("header", "netlist", ROOT, probed, "p2", 1.2), "xfilt")
+        nets = instance(stab.deck("header", "netlist", ROOT, probed, "p2", 1.2, CELLS), "xfilt")
         assert len(nets) == len(ports)
         for port, net in zip(ports, nets):
             if port == "vss":
@@ -182,7 +183,7 @@ def servo_value(expression, levels):
 def test_summing_servos_feed_back_negatively():
     print("a differential state step moves each OTA against itself through its servos")
     for name, (_, state, summing, _) in stab.INTEGRATORS.items():
-        text = stab.deck("header", "netlist", ROOT, name, "p1", 1.2)
+        text = stab.deck("header", "netlist", ROOT, name, "p1", 1.2, CELLS)
         servo = {}
         for line in text.splitlines():
             words = line.split(maxsplit=3)
@@ -265,7 +266,7 @@ def test_check_clock_rejects_bad_logs():
 def test_nodeset_puts_state_nets_at_mid_supply():
     print("the op starts every state net and the split output at half the supply")
     for vdd in (1.08, 1.32):
-        line = next(line for line in stab.deck("header", "netlist", ROOT, "e", "p1", vdd).splitlines()
+        line = next(line for line in stab.deck("header", "netlist", ROOT, "e", "p1", vdd, CELLS).splitlines()
                     if line.startswith(".nodeset"))
         values = dict(word.split("=") for word in line.split()[1:])
         expected = [f"v(x{index}{side})" for index in range(1, 7) for side in "pn"] + ["v(oe_p)", "v(oe_n)"]
@@ -281,3 +282,104 @@ def test_worst_takes_each_figure_from_its_own_phase():
         assert stab.worst(cases) == {"pm_dm": 84.0, "pm_cm": 88.0, "gain_db": 77.0}
     with pytest.raises(MeasureError):
         stab.worst([])
+
+
+def test_booster_probe_breaks_only_the_cascode_gate():
+    print("the probed copy moves the p cascode gate to gpc and leaves every other net")
+    for cell in ("ota_strong", "ota_light"):
+        original = stab.subcircuit(CELLS, cell)
+        probed = stab.boost_probe(CELLS, cell).splitlines()
+        assert probed[0].split()[1] == f"{cell}_boost"
+        assert probed[0].split()[2:] == original[0].split()[2:]
+        changed = [(old, new) for old, new in zip(original[1:-1], probed[1:-1]) if old != new]
+        assert len(changed) == 1
+        old, new = (line.split() for line in changed[0])
+        assert old[2] == "gp" and new[2] == "gpc" and old[5] == "sg13_lv_nmos"
+        assert probed[-4:-1] == ["ezb ymb gp dvb 0 1", "vmb ymb gpc 0", "gzb 0 gp dib 0 1"]
+
+
+def test_booster_probe_rejects_unexpected_cells():
+    print("a cell without a single NMOS gate on gp, or a missing cell, fails")
+    with pytest.raises(MeasureError):
+        stab.boost_probe(CELLS, "ota_medium")
+    twice = CELLS.replace("xn7b outn gn fn", "xn7b outn gp fn", 1)
+    with pytest.raises(MeasureError):
+        stab.boost_probe(twice, "ota_strong")
+    none = CELLS.replace("xn7a outp gp fp", "xn7a outp gq fp", 1)
+    with pytest.raises(MeasureError):
+        stab.boost_probe(none, "ota_strong")
+
+
+def test_deck_probes_the_booster_of_the_split_integrator_only():
+    print("only the probed integrator takes the probed OTA copy")
+    for name, cell in stab.CELLS.items():
+        text = stab.deck("header", "netlist", ROOT, name, "p2", 1.2, CELLS)
+        assert f".include {ROOT}/design/integ_{name}.spice" not in text
+        others = [other for other in stab.INTEGRATORS if other != name]
+        assert all(f".include {ROOT}/design/integ_{other}.spice" in text for other in others)
+        ota = [line for line in joined(text) if line.split()[:1] == ["xota"]]
+        assert len(ota) == 1 and ota[0].split()[-1] == f"{cell}_boost"
+        assert f"i(v.xfilt.x{name}.xota.vmb)" in text
+
+
+def booster_runs(loop):
+    """Voltage and current runs of a booster break whose cascode gate draws no current."""
+    one = np.ones_like(loop)
+    voltage = [-loop * 0.5, 0.5 * one, 0 * one]
+    current = [0 * one, 0 * one, 1e-15 * one]
+    return voltage, current
+
+
+def test_booster_tian_gives_its_loop():
+    print("an ideal booster break gives the voltage ratio, and a flipped drive does not")
+    loop = two_pole(50, 3e6, 4e8)
+    voltage, current = booster_runs(loop)
+    assert np.allclose(stab.tian_booster(voltage, current), loop, rtol=1e-6)
+    flipped = [-voltage[0], voltage[1], voltage[2]]
+    assert not np.allclose(stab.tian_booster(flipped, current), loop, rtol=1e-2)
+
+
+def write_ac(path, freq, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [freq, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_analyse_reads_the_booster_runs(tmp_path):
+    print("the booster margin comes from bv and bi, and a missing booster run fails")
+    freq = FREQ
+    main = two_pole(3000, 1e4, 2e8)
+    boost = two_pole(50, 3e6, 4e8)
+    for mode in ("dm", "cm"):
+        voltage, current = synthetic_runs(main, mode)
+        sums = [0.5e-3 * np.ones_like(main), -0.5e-3 * np.ones_like(main)]
+        voltage = voltage[:6] + sums
+        write_ac(tmp_path / f"{mode}.dat", freq, voltage)
+        write_ac(tmp_path / ("im.dat" if mode == "dm" else "ic.dat"), freq, current)
+    voltage, current = booster_runs(boost)
+    write_ac(tmp_path / "bv.dat", freq, voltage)
+    write_ac(tmp_path / "bi.dat", freq, current)
+    figures = stab.analyse(tmp_path)
+    expected, _ = stab.phase_margin(freq, boost)
+    main_margin, _ = stab.phase_margin(freq, main)
+    assert figures["pm_boost"] == pytest.approx(expected, abs=0.1)
+    assert figures["pm_dm"] == pytest.approx(main_margin, abs=0.1)
+    assert abs(figures["pm_boost"] - figures["pm_dm"]) > 5
+    (tmp_path / "bi.dat").unlink()
+    with pytest.raises(MeasureError):
+        stab.analyse(tmp_path)
+
+
+def test_ping_pong_plates_are_held():
+    print("every ping-pong plate of the filter is tied to its own level in both phases")
+    ports = set(subckt_ports(ROOT / "design/integ_a.spice", "integ_a"))
+    for phase in stab.PHASES:
+        text = stab.deck("header", "netlist", ROOT, "a", phase, 1.2, CELLS)
+        ties = {line.split()[1]: line.split()[2:] for line in text.splitlines() if line.startswith("rpp")}
+        assert len(ties) == 8
+        for side in "pn":
+            for copy in "xy":
+                assert f"a1{copy}t{side}" in ports and f"a1{copy}b{side}" in ports
+                assert ties[f"xfilt.a1{copy}t{side}"] == ["vcmi", "1g"]
+                assert ties[f"xfilt.a1{copy}b{side}"] == ["vcmo", "1g"]
