@@ -1,7 +1,7 @@
 Bias start-up, two supply ramps and a dead-state start
 * Each case has its own supply and bias. The ib pin of every OTA is an NMOS
 * diode (2u/1u) plus the gates of its mirror, so each load is that diode and
-* one NMOS of the same total gate area (66 um2 strong, 22 um2 light). The
+* one NMOS of the same total gate area (134 um2 strong, 22 um2 light). The
 * reference is observed as the current that ib_a sources into its OTA
 * (half the core current). The dead state holds the PMOS gates at the
 * supply and every NMOS gate at ground, the zero-current point of the
@@ -12,11 +12,11 @@ vddf vddf 0 pwl(0 0 100n {vdd})
 xbf vddf 0 iaf ibf idf ief iff igf itf bias
 vmaf iaf iamf 0
 xoafd iamf iamf 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xoafg 0 iamf 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xoafg 0 iamf 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xodfd idf idf 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xodfg 0 idf 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xodfg 0 idf 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xoffd iff iff 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xoffg 0 iff 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xoffg 0 iff 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xobfd ibf ibf 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xobfg 0 ibf 0 0 sg13_lv_nmos w=22u l=1u ng=2
 xoefd ief ief 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -30,11 +30,11 @@ vdds vdds 0 pwl(0 0 100u {vdd})
 xbs vdds 0 ias ibs ids ies ifs igs its bias
 vmas ias iams 0
 xoasd iams iams 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xoasg 0 iams 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xoasg 0 iams 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xodsd ids ids 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xodsg 0 ids 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xodsg 0 ids 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xofsd ifs ifs 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xofsg 0 ifs 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xofsg 0 ifs 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xobsd ibs ibs 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xobsg 0 ibs 0 0 sg13_lv_nmos w=22u l=1u ng=2
 xoesd ies ies 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -48,11 +48,11 @@ vddd vddd 0 dc {vdd}
 xbd vddd 0 iad ibd idd ied ifd igd itd bias
 vmad iad iamd 0
 xoadd iamd iamd 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xoadg 0 iamd 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xoadg 0 iamd 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xoddd idd idd 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xoddg 0 idd 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xoddg 0 idd 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xofdd ifd ifd 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xofdg 0 ifd 0 0 sg13_lv_nmos w=66u l=1u ng=2
+xofdg 0 ifd 0 0 sg13_lv_nmos w=134u l=1u ng=2
 xobdd ibd ibd 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xobdg 0 ibd 0 0 sg13_lv_nmos w=22u l=1u ng=2
 xoedd ied ied 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -66,98 +66,26 @@ xtdd itd itd 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .control
 tran 20n 140u
 let window = 40u
+
 * 100 ns ramp
 let iout = i(vmaf)
 let tend = 0.1e-6
-let n = length(iout)
-let ifinal = iout[n-1]
-let k = n - 1
-let tlast = tend
-let outside = 0
-while k > 0
-  if outside = 0
-    if abs(iout[k] - ifinal) > 0.05*abs(ifinal)
-      let tlast = time[k+1]
-      let outside = 1
-    end
-  end
-  let k = k - 1
-end
-let settle = tlast - tend
-if settle < 1n
-  let settle = 0
-end
-if ifinal < 2u
-  let settle = window
-end
-let time_us = settle*1e6
-echo case 100 ns ramp: final $&ifinal A
-echo time_us = $&time_us
-let k = 0
-while time[k] < tend
-  let k = k + 1
-end
-let iref_ua = iout[k]*1e6
-echo iref_ua = $&iref_ua
+let with_iref = 1
+set label = "100 ns ramp"
+.include $ROOT/benches/startup_meas.inc
+
 * 100 us ramp
 let iout = i(vmas)
 let tend = 100.0e-6
-let n = length(iout)
-let ifinal = iout[n-1]
-let k = n - 1
-let tlast = tend
-let outside = 0
-while k > 0
-  if outside = 0
-    if abs(iout[k] - ifinal) > 0.05*abs(ifinal)
-      let tlast = time[k+1]
-      let outside = 1
-    end
-  end
-  let k = k - 1
-end
-let settle = tlast - tend
-if settle < 1n
-  let settle = 0
-end
-if ifinal < 2u
-  let settle = window
-end
-let time_us = settle*1e6
-echo case 100 us ramp: final $&ifinal A
-echo time_us = $&time_us
-let k = 0
-while time[k] < tend
-  let k = k + 1
-end
-let iref_ua = iout[k]*1e6
-echo iref_ua = $&iref_ua
+let with_iref = 1
+set label = "100 us ramp"
+.include $ROOT/benches/startup_meas.inc
+
 * dead state at the corner supply
 let iout = i(vmad)
 let tend = 0.0e-6
-let n = length(iout)
-let ifinal = iout[n-1]
-let k = n - 1
-let tlast = tend
-let outside = 0
-while k > 0
-  if outside = 0
-    if abs(iout[k] - ifinal) > 0.05*abs(ifinal)
-      let tlast = time[k+1]
-      let outside = 1
-    end
-  end
-  let k = k - 1
-end
-let settle = tlast - tend
-if settle < 1n
-  let settle = 0
-end
-if ifinal < 2u
-  let settle = window
-end
-let time_us = settle*1e6
-echo case dead state at the corner supply: final $&ifinal A
-echo time_us = $&time_us
+let with_iref = 0
+set label = "dead state at the corner supply"
+.include $ROOT/benches/startup_meas.inc
 .endc
 .end
