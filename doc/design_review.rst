@@ -80,7 +80,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - V3
      - The ratio search seeded every population with the paper's initial guess, so all ten seeds converged on A = 13 and stopped at 151 units (no guard) and 171 units (0.1 dB guard), where enumeration finds 133 and 145.
      - moderate
-     - The search no longer collapses onto the seeded guess and reaches the enumerated minima. The enumeration is a make target outside CI that records its minimum.
+     - The search starts from random populations with Gray-coded genes and fitness sharing, and takes a local step over up to three denominators for the best sets of each generation. It reaches 133 units from nine of ten seeds and 145 units from all ten. Two sets tie at 145 units with the guard, and the average-error term of the cost picks A 14, B 19, D 15, E 17, F 3, G 2 over the plan's A 13, B 18, D 12, E 21, F 2, G 3. make enumerate records the minima in doc/ratio_enumeration.md.
      - tests/test_ratio_search.py (133 units at guard 0), make enumerate
    * - V4
      - The planted start-up fault was held back because leakage restarts the bias at ff_hot.
@@ -90,8 +90,8 @@ The plan was reviewed before design work by working concrete cases through it by
    * - V5
      - The trim testbench made pc and p2 from a pair of kit cells instead of clkgen, 3 of 10 ss_cold samples stopped during the supply ramp, the step left the 2.6 to 4.0 mV window (2.41 mV at ss_cold, 4.0006 mV at ff_hot), and its .meas formulas had no known-answer test.
      - serious
-     - The trim testbench uses clkgen. The step-and-range characterisation is a testbench of its own with a row that holds the step window. The measurements are include files with known-answer tests.
-     - trim (slicer_offset, trim_clocks) over 10 samples at every corner, trim_step, tests of the measurement include files
+     - The step-and-range characterisation is a testbench of its own (trim_step) with a row that holds the step window, and the measurements are include files with known-answer tests. Every generator that drives a kit buffer is a Norton source, which cured the remaining stops. With clkgen a sample took 7 to 11 minutes, so the trim testbench keeps its kit-cell clock pair (open, with the step window at ss_cold).
+     - trim (slicer_offset, trim_clocks) and trim_step over 10 samples at every corner, tests/test_bench_meas.py
    * - V6
      - The stab command found no operating point for E frozen in p1 at ss_cold, and no booster loop's margin was shown (one earlier booster peaked at 250 MHz with 17 degrees).
      - moderate
@@ -132,3 +132,8 @@ The plan was reviewed before design work by working concrete cases through it by
      - moderate
      - The halves are mirrored about the vertical centre line, and every capacitor is centred on the middle row with the single units on it. The layout script checks both rules for the set it draws.
      - the layout script's own placement check, LVS of the array
+   * - X1
+     - At ff, 1.08 V and 85 C the strong OTA's branches carry 1.9 times their typical current, and with 150 mV on each output the cascodes leave saturation, so A settles in 264 ns. At ss, 1.08 V and 85 C A settles in 100.5 ns. The branch current is the difference of two mirrors (15 to 57 uA over the range) and the fold reference is an I R drop that rises 1.74 times.
+     - serious
+     - None yet. A weak-inversion fold reference with cascoded bias diodes brought the ff case to 68 ns but ss_cold to 101 to 105 ns, so the committed OTA stays and the case is open.
+     - make crossings (doc/crossings.md)

@@ -2,7 +2,7 @@
 
 shimmer-wake is the baseband of an always-on wake-up receiver on IHP SG13G2. The envelope detector, which stays outside the macro, drives a fully differential sixth-order elliptic switched-capacitor band-pass filter with a 200 to 600 kHz passband at a 4 MHz clock. A StrongARM slicer decides the sign of the filter output on every clock, trims its own offset at power-up, and then drives the wake output. The macro runs from one supply of 1.08 to 1.32 V over -20 to 85 C and uses sg13_lv devices only.
 
-The filter is a doubly terminated ladder built from six Euler integrators, after "Using a Genetic Algorithm to Optimize Capacitance Ratio Approximations in SC Filters" (Circuits, Systems and Signal Processing), Section 2.1. Every capacitor is an integer count of one 7 um x 7 um cap_cmim unit. The denominators are chosen by the genetic search of that paper's Section 3 with a 0.1 dB guard, and the numerators by rounding.
+The filter is a doubly terminated ladder built from six Euler integrators, after "Using a Genetic Algorithm to Optimize Capacitance Ratio Approximations in SC Filters" (Circuits, Systems and Signal Processing), Section 2.1. Every capacitor is an integer count of one 7 um x 7 um cap_cmim unit. The denominators are chosen by the genetic search of that paper's Section 3 with a 0.1 dB guard, and the numerators by rounding. The search reaches the fewest units that an enumeration of every set finds (doc/ratio_enumeration.md): 133 without guard, which is the paper's own set, and 145 with the guard. The chosen set is A 14, B 19, D 15, E 17, F 3 and G 2 (298 units in both halves, with A1 three times). The array is drawn by tools/draw_array.py and signed off in signoff/cap_array.toml, and every filter testbench simulates its extraction.
 
 ```
  vinp ─┐               six Euler integrators (one fully differential ladder)
@@ -19,28 +19,32 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 9741688 (`bash .ci/run` on a clean clone, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the per-corner figures in each testbench's run log). Later commits change only documents and the wording of signoff/pending. All are simulated on the schematic, with estimated wire loads and plate parasitics, because no block is drawn yet. The time column comes from separate `signoff sim ... --corner tt` runs of each testbench with the same netlists, one thread each on this project's 8-core machine with other runs beside it.
+Every figure below comes from the sign-off run of commit f6e64d6 (`bash .ci/run` on a clean clone with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits change only documents and the wording of signoff/pending. The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The whole run took 34.9 minutes on this project's 8-core machine and 170 core-minutes. The time column comes from separate `signoff sim` runs of each testbench with the same netlists, at the corner named in the column, on the same machine with other runs beside it. The chain was not timed alone at tt with these netlists; an earlier draft of the strong OTA took 29.7 minutes there.
 
-| Row | Limit | tt | ss_cold | ff_hot | Testbench, time at tt |
+| Row | Limit | tt | ss_cold | ff_hot | Testbench, time of one run |
 |---|---|---|---|---|---|
-| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, 21.6 min |
-| function, wake period | 2.45 to 2.55 us | 2.50 us | stops at 11.2 us | stops at 3.2 us | chain |
-| gain400, distance from the z-domain gain | at most 0.5 dB | 0.0015 dB | stops | stops | chain |
-| power | at most 2 mW | 1.01 mW | | | chain |
-| rejection1m | at least 30 dB | 33.1 dB | stops at 0.9 us | 33.7 dB | reject, 6.5 min |
-| settle, worst integrator | at most 100 ns | 194 ns (A) | no operating point | 156 ns (A) | settle, 1.7 min |
-| pm_dm, worst integrator | at least 60 deg | 84.2 deg | no operating point (E, p1) | 83.9 deg | stab, 3.2 min |
-| pm_cm, worst integrator | at least 45 deg | 86.5 deg | no operating point (E, p1) | 86.7 deg | stab |
-| startup_time | at most 20 us | 0.026 us | 0.031 us | 0.024 us | startup, 0.3 min |
-| startup_alive | at least 2 uA | 5.04 uA | 3.01 uA | 7.60 uA | startup |
-| slicer_offset, 10 mismatch samples | at most 2.5 mV | 1.42 mV | 3 of 10 samples stop | 1.58 mV | trim, 1.8 min a sample |
-| slicer_offset_pre (printed) | none | 1.97 to 6.03 mV | | 1.98 to 10.0 mV | trim |
-| trim_clocks | at most 40 | 25.5 | 25.5 where finished | 25.5 | trim |
+| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, 31.1 min at ff_hot |
+| function, wake period | 2.45 to 2.55 us | 2.50 us | 2.50 us | 2.50 us | chain, 32.6 min at ss_cold |
+| gain400, distance from the z-domain gain | at most 0.5 dB | 0.024 dB | 0.026 dB | 0.063 dB | chain |
+| power | at most 2 mW | 1.72 mW | | | chain |
+| rejection1m | at least 30 dB | 76.0 dB | 70.5 dB | 71.2 dB | reject, 8.6 min at tt |
+| settle, worst integrator | at most 100 ns | 72.5 ns | 83.5 ns | 60.8 ns | settle, 1.0 to 1.3 min a corner |
+| pm_dm, worst integrator and phase | at least 60 deg | 68.8 deg | 68.0 deg | 69.3 deg | stab, 2.9 to 3.8 min a corner |
+| pm_cm, worst integrator and phase | at least 45 deg | 86.2 deg | 85.0 deg | 86.3 deg | stab |
+| pm_boost, worst booster loop (own row) | at least 60 deg | 67.1 deg | 69.5 deg | 64.4 deg | stab |
+| startup_time | at most 20 us | 0.029 us | 0.025 us | 0.025 us | startup, 0.2 min |
+| startup_alive | at least 2 uA | 5.04 uA | 3.22 uA | 7.60 uA | startup |
+| slicer_offset, 10 mismatch samples | at most 2.5 mV | 1.25 mV | 2.25 mV | 1.75 mV | trim, 0.9 min a sample at ss_cold |
+| slicer_offset_pre (printed) | none | 1.98 to 6.02 mV | 1.97 to 6.03 mV | 1.98 to 10.0 mV | trim |
+| trim_clocks | at most 40 | 25.5 | 25.5 | 25.5 | trim |
+| trim_step, 10 mismatch samples (own row) | 2.6 to 4.0 mV | 2.64 to 3.02 mV | 2.35 to 2.83 mV, missed | 3.62 to 3.94 mV | trim_step, 0.4 min a sample |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus), under 0.1 min |
 
-"stops" means ngspice ended the run with "timestep too small" before the figure could be measured. Every such stop falls 7 to 12 ns after the falling clock edge, where p2 rises and the co-simulated trim controller updates. The rows that are not met, and the parts not built yet (error model, OpenROAD flow, drawn array), are listed with their reasons in signoff/pending, which CI prints.
+The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. Both planted faults of the macro (the cut start-up device and the reversed trim bit order) are caught. The strong OTA keeps 74.5 dB of DC gain at ff_hot and 71.5 dB at ff and 1.08 V (stab, printed beside the margins).
 
-The sampled F output at tt follows the integer-ratio z-domain response (shimmer/ladder.py) within 0.0015 dB at 400 kHz. The chosen set has 171 units, a window margin of 0.107 dB, and 43.7 and 33.7 dB of attenuation at 100 kHz and 1 MHz. The ideal ratios give 32.2 and 32.9 dB.
+The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 70 to 76 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. Because G holds only 2 units, its kT/C noise is higher than with the plan's 3 units, so the noise stretch row is expected to be missed. These figures are printed by shimmer/ratio_search.py in the same run.
+
+The crossings of the supply, temperature and passive ranges are in doc/crossings.md. At ff, 1.08 V and 85 C the coupled A, D and F transfer settles in 264 ns, and at ss, 1.08 V and 85 C in 100.5 ns, both against 100 ns. These and every other open item are listed with their reasons in signoff/pending, which CI prints.
 
 ![z-domain response of the chosen set](doc/response.png)
 
@@ -57,14 +61,16 @@ The sampled F output at tt follows the integer-ratio z-domain response (shimmer/
 
 ## Getting started
 
-Two commands set up and run everything on a fresh machine of this project's kind. The first runs the tests, and the second builds everything from source (tables, the capacitor set and its netlist, the controller model, the testbench presets) and signs off each configuration in signoff/:
+Two commands set up and run everything on a fresh machine of this project's kind. The first runs the tests, and the second builds everything from source (tables, the capacitor set and its netlist, the drawn array, the controller model, the testbench presets) and signs off each configuration in signoff/:
 
 ```
 make test
 make signoff
 ```
 
-CI runs both through `bash .ci/run`, which also prints signoff/pending. The packages come from PyPI (numpy, scipy, gdstk, pytest, matplotlib). ngspice, Icarus Verilog and the IHP SG13G2 PDK under $PDK_ROOT come with the machine.
+CI runs both through `bash .ci/run`, which also prints signoff/pending. The packages come from PyPI (numpy, scipy, gdstk, pytest, matplotlib). ngspice, Icarus Verilog, KLayout (with its Python module), Magic, netgen and the IHP SG13G2 PDK under $PDK_ROOT come with the machine.
+
+Two targets run outside CI and record their results in doc/: `make enumerate` evaluates every ratio set up to 150 units (about a minute), and `make crossings` runs each block's shortest testbench at five crossings of the supply, temperature and passive ranges (signoff/crossings/crossings.toml, about an hour on one core).
 
 The project needs the `signoff` command, which judges what the project has built. Only a run whose last line reads SIGNOFF PASS is signed off. While items stay open on signoff/pending, a run ends in SIGNOFF OPEN.
 
@@ -74,11 +80,11 @@ While you work, run one testbench at one corner, for example `signoff sim signof
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf blocks, one hand-written SPICE subcircuit each (cap_array.spice is generated by shimmer/cap_netlist.py) |
+| cells/ | leaf blocks, one hand-written SPICE subcircuit each (cap_array.spice is generated by shimmer/cap_netlist.py, devices only) |
 | design/ | integrators, filter, slicer, trim controller co-simulation and the top cell shimmer_wake |
 | rtl/ | trim_ctrl.sv |
 | benches/ | ngspice testbenches and the logic testbench |
-| shimmer/ | ratio search, z-domain ladder, testbench presets and the measurement scripts |
-| tools/ | gm/ID and gate delay sweeps, controller build, datasheet plot |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | design review table and design failures |
+| shimmer/ | ratio search and enumeration, z-domain ladder, array plan and window reader, testbench presets and the measurement scripts |
+| tools/ | gm/ID and gate delay sweeps, the MIM unit and array layout, the own LU.b and wide-metal rule check, crossing runs, controller build, plots |
+| signoff/ | the sign-off configurations of the macro and the array, their locked limits, the crossings configuration and the pending list |
+| doc/ | design review table, design failures, crossing results, ratio enumeration and plots |

@@ -68,3 +68,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Small Metal2 collectors.** Collectors of one-track nets broke M2.d (area). They are now at least 1 um long.
 - **Top stub beside the next row.** With 0.3 um tracks the TopMetal1 stub came within 1.64 um of the next row's top plate (TM1.b). The stub ends 0.42 um beyond its via, with 1.5 um of clearance at the end of the band.
 - **Row packing split an integrator.** A first-fit packing spread B over four rows and raised sbp from 79 to 155 fF. It was reverted.
+
+## Slicer trim
+
+- **Clock buffer stop at ss_cold.** About one trim_step sample in ten stopped with 'timestep too small' at a clock edge (1.25 us, inside the input buffer). A 50 Ohm series resistor and a sine source kept the stop. Every generator that drives a kit buffer is now a current source with a 50 Ohm shunt, and 30 trim_step and 27 trim samples then ran to their end.
+- **Start-up measurement passed a missing input.** With its current vector missing, the measurement printed time_us = 0, which passes. Each case now starts from failing values (time_us at the 40 us window, iref_ua at 0) and clears its vectors afterwards.
+- **Coarse step resolution.** At 2 mV a clock the step was quantised to 0.063 mV. The sweep now moves 1 mV a clock.
+- **Trim with clkgen was slow.** With clkgen and the gate load of the filter switches a sample took 7 to 11 minutes, because d_cosim sets XSPICE's trtol to 1 and a clock needs about 1300 time points. The trim testbench therefore keeps its kit-cell clock pair.
+- **Threshold moves between calibration and release at ss_cold.** With clkgen one ss_cold sample ended 2.78 mV off although every vote of the search agreed, so the latch threshold after release lay at least 1.2 mV from the one during calibration. A 2 kOhm source gave the same thresholds as 20 kOhm. This is open.
+- **Step below its window at ss_cold.** The step spans 2.35 to 2.83 mV at ss_cold, and most of the spread comes from the mismatch of the bias's beta-multiplier pair, which sets ib_trim. This is open.
