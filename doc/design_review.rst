@@ -137,3 +137,8 @@ The plan was reviewed before design work by working concrete cases through it by
      - serious
      - None yet. A weak-inversion fold reference with cascoded bias diodes brought the ff case to 68 ns but ss_cold to 101 to 105 ns, so the committed OTA stays and the case is open.
      - make crossings (doc/crossings.md)
+   * - X2
+     - At ff, 1.32 V and -20 C integrator F keeps 59.5 degrees of differential loop margin in its weaker phase, against 60.
+     - moderate
+     - None yet. The other crossings keep 66 degrees or more, and F's booster crossover near its main crossover is the first suspect.
+     - make crossings (doc/crossings.md)

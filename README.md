@@ -44,7 +44,7 @@ The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the sam
 
 The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 70 to 76 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. Because G holds only 2 units, its kT/C noise is higher than with the plan's 3 units, so the noise stretch row is expected to be missed. These figures are printed by shimmer/ratio_search.py in the same run.
 
-The crossings of the supply, temperature and passive ranges are in doc/crossings.md. At ff, 1.08 V and 85 C the coupled A, D and F transfer settles in 264 ns, and at ss, 1.08 V and 85 C in 100.5 ns, both against 100 ns. These and every other open item are listed with their reasons in signoff/pending, which CI prints.
+The crossings of the supply, temperature and passive ranges are in doc/crossings.md. At ff, 1.08 V and 85 C the coupled A, D and F transfer settles in 264 ns, and at ss, 1.08 V and 85 C in 100.5 ns, both against 100 ns. At ff, 1.32 V and -20 C integrator F keeps 59.5 degrees of differential loop margin against 60. These and every other open item are listed with their reasons in signoff/pending, which CI prints.
 
 ![z-domain response of the chosen set](doc/response.png)
 
