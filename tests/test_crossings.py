@@ -56,3 +56,18 @@ def test_other_header_fails(tmp_path):
     path.write_text("| Row | Value |\n|---|---|\n| gain | 3 |\n")
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(path)
+
+
+def test_missed_row_keeps_its_rows(tmp_path):
+    print("collecting a run that exited 1 over a missed row")
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    (tmp_path / "run" / "spec" / "table.md").write_text((CASES / "table_two_rows.md").read_text())
+    rows, error = crossings.collect(tmp_path / "run", 1)
+    assert error == "" and rows[1]["Status"].startswith("missed")
+
+
+def test_run_without_table_fails_with_its_log(tmp_path):
+    print("collecting a run that left no table")
+    (tmp_path / "run.log").write_text("SIGNOFF ERROR: bad option\n")
+    rows, error = crossings.collect(tmp_path / "run", 2)
+    assert rows == [] and "SIGNOFF ERROR: bad option" in error and "exited 2" in error

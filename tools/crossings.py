@@ -16,7 +16,8 @@ CROSSINGS = {
     "ff_hot_slowrc": "ff, 1.32 V, 85 C, slow passives",
 }
 # Testbench and the sample count of its mismatch rows (None runs it without samples)
-BENCHES = {"startup": None, "clkgen": None, "settle": None, "stab": None, "trim": 1, "trim_step": None}
+# signoff takes no single sample, so the trim runs two
+BENCHES = {"startup": None, "clkgen": None, "settle": None, "stab": None, "trim": 2, "trim_step": None}
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
@@ -57,6 +58,18 @@ def run_bench(bench, corner, out, samples):
     return code, (datetime.datetime.now() - start).total_seconds(), " ".join(command)
 
 
+def collect(out, code):
+    """Rows of one run, or the reason it gave none. signoff sim exits 1 on a missed row, which keeps its rows."""
+    try:
+        return read_table(out / "spec" / "table.md"), ""
+    except CrossingError as problem:
+        reason = str(problem)
+    log = out.parent / f"{out.name}.log"
+    if log.is_file() and log.read_text().strip():
+        reason += f" ({log.read_text().strip().splitlines()[-1]})"
+    return [], reason + (f", signoff sim exited {code}" if code else "")
+
+
 def report(results, commit):
     """The crossings page as Markdown."""
     lines = [
@@ -74,12 +87,13 @@ def report(results, commit):
         "|---|---|---|---|---|---|---|---|",
     ]
     for (bench, corner), (rows, minutes, error) in results.items():
+        minutes = f"{minutes:.1f}" if minutes else ""
         if error:
-            lines.append(f"| {bench} | {corner} | none | | | | failed: {error} | {minutes:.1f} |")
+            lines.append(f"| {bench} | {corner} | none | | | | failed: {error} | {minutes} |")
             continue
         for row in rows:
             lines.append(f"| {bench} | {corner} | {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} "
-                         f"| {row['Status']} | {minutes:.1f} |")
+                         f"| {row['Status']} | {minutes} |")
     return "\n".join(lines) + "\n"
 
 
@@ -88,6 +102,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings", help="run folder")
     parser.add_argument("--doc", default="doc/crossings.md", help="page to write")
     parser.add_argument("--bench", action="append", help="only these testbenches")
+    parser.add_argument("--no-run", action="store_true", help="write the page from the runs already in the run folder")
     args = parser.parse_args(argv)
     root = pathlib.Path(args.out)
     root.mkdir(parents=True, exist_ok=True)
@@ -104,12 +119,11 @@ def main(argv=None):
         for corner in CROSSINGS:
             out = root / f"{bench}-{corner}"
             print(f"crossings: {bench} at {corner}", flush=True)
-            code, seconds, _ = run_bench(bench, corner, out, samples)
-            try:
-                rows = read_table(out / "spec" / "table.md")
-                error = "" if code == 0 else f"signoff sim exited {code}"
-            except CrossingError as problem:
-                rows, error = [], str(problem)
+            if args.no_run:
+                code, seconds = 0, 0.0
+            else:
+                code, seconds, _ = run_bench(bench, corner, out, samples)
+            rows, error = collect(out, code)
             failed += bool(error) or any(not row["Status"].startswith("met") for row in rows)
             results[(bench, corner)] = (rows, seconds / 60, error)
 
