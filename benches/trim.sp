@@ -70,6 +70,10 @@ xwin inn 0 cparasitic c=20f
 xsl vdd 0 inp inn vcmo pc cal cal_b ib_trim code0 code1 code2 code3 code4 half dec slicer
 xtc vdd 0 p2 rst_n dec code0 code1 code2 code3 code4 half cal cal_b ready wake trim_ctrl_cosim
 
+* next-stage loads
+xlw wake_b wake vdd 0 sg13g2_inv_1
+xlr ready_b ready vdd 0 sg13g2_inv_1
+
 .save v(ready) v(wake) v(dec) v(ib_trim) v(p2) v(pc)
 .tran 20n {tpost+tlead+tramp+0.25u}
 

@@ -49,6 +49,8 @@ cdn inn 0 1p
 
 * latch and DAC of the slicer
 xsa vdd 0 inp inn pc trp trn dec dec_b strongarm
+xld dec_l dec vdd 0 sg13g2_inv_1
+xldb dec_bl dec_b vdd 0 sg13g2_inv_1
 xdac vdd 0 ib_trim code code code code code code trp trn trimdac
 
 .save v(dec) v(code) v(ib_trim)

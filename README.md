@@ -19,7 +19,7 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 
 ## Results
 
-Every figure below comes from the sign-off run of commit f6e64d6 (`bash .ci/run` on a clean clone with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits change documents, the open items of signoff/pending, and the crossing script tools/crossings.py with its test, which CI does not sign off. The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The whole run took 34.9 minutes on this project's 8-core machine and 170 core-minutes. The time column comes from separate `signoff sim` runs of each testbench with the same netlists, at the corner named in the column, on the same machine with other runs beside it. The chain was not timed alone at tt with these netlists; an earlier draft of the strong OTA took 29.7 minutes there.
+Every figure below comes from the sign-off run of commit f6e64d6 (`bash .ci/run` on a clean clone with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits change documents, the open items of signoff/pending, the crossing script tools/crossings.py with its test, and kit inverter loads on the outputs of the trim and trim_step testbenches, which gave the same figures within 0.01 mV on two samples at ss_cold and tt. The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The whole run took 34.9 minutes on this project's 8-core machine and 170 core-minutes. The time column comes from separate `signoff sim` runs of each testbench with the same netlists, at the corner named in the column, on the same machine with other runs beside it. The chain was not timed alone at tt with these netlists; an earlier draft of the strong OTA took 29.7 minutes there.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench, time of one run |
 |---|---|---|---|---|---|
