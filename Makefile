@@ -71,8 +71,9 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Each block's shortest testbench at the crossings of the ranges, outside CI
+CROSSING_JOBS ?= 4
 crossings: all
-	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
+	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """Crossing runs of each block's shortest testbench."""
 
 import argparse
+import concurrent.futures
 import datetime
 import os
 import pathlib
@@ -17,7 +18,8 @@ CROSSINGS = {
 }
 # Testbench and the sample count of its mismatch rows (None runs it without samples)
 # signoff takes no single sample, so the trim runs two
-BENCHES = {"startup": None, "clkgen": None, "settle": None, "stab": None, "trim": 2, "trim_step": None}
+BENCHES = {"startup": None, "clkgen": None, "settle": None, "stab": None, "trim": 2, "trim_step": None,
+           "reject": None}
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
@@ -103,6 +105,7 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/crossings.md", help="page to write")
     parser.add_argument("--bench", action="append", help="only these testbenches")
     parser.add_argument("--no-run", action="store_true", help="write the page from the runs already in the run folder")
+    parser.add_argument("--jobs", type=int, default=1, help="runs side by side, one core each")
     args = parser.parse_args(argv)
     root = pathlib.Path(args.out)
     root.mkdir(parents=True, exist_ok=True)
@@ -110,22 +113,30 @@ def main(argv=None):
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
     commit = (commit or "unknown") + (" with uncommitted changes" if dirty.strip() else "")
 
-    # Run every testbench at every crossing, one at a time
+    # Run every testbench at every crossing, each run on one core
+    cases = [(bench, samples, corner) for bench, samples in BENCHES.items()
+             if not args.bench or bench in args.bench for corner in CROSSINGS]
+
+    def one(case):
+        bench, samples, corner = case
+        out = root / f"{bench}-{corner}"
+        print(f"crossings: {bench} at {corner}", flush=True)
+        if args.no_run:
+            return 0, 0.0
+        code, seconds, _ = run_bench(bench, corner, out, samples)
+        print(f"crossings: {bench} at {corner} ended in {seconds / 60:.1f} min", flush=True)
+        return code, seconds
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        outcomes = list(pool.map(one, cases))
+
+    # Collect in a fixed order
     results = {}
     failed = 0
-    for bench, samples in BENCHES.items():
-        if args.bench and bench not in args.bench:
-            continue
-        for corner in CROSSINGS:
-            out = root / f"{bench}-{corner}"
-            print(f"crossings: {bench} at {corner}", flush=True)
-            if args.no_run:
-                code, seconds = 0, 0.0
-            else:
-                code, seconds, _ = run_bench(bench, corner, out, samples)
-            rows, error = collect(out, code)
-            failed += bool(error) or any(not row["Status"].startswith("met") for row in rows)
-            results[(bench, corner)] = (rows, seconds / 60, error)
+    for (bench, _, corner), (code, seconds) in zip(cases, outcomes):
+        rows, error = collect(root / f"{bench}-{corner}", code)
+        failed += bool(error) or any(not row["Status"].startswith("met") for row in rows)
+        results[(bench, corner)] = (rows, seconds / 60, error)
 
     source = f"from the runs already in {args.out}, written" if args.no_run else "from runs made"
     pathlib.Path(args.doc).write_text(report(results, commit, source))
