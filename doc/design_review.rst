@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The phase-margin testbench named no clock phase. In the hold phase A loses A1, A2 and A3 from its summing node and B1 and E2 from its output, so the crossover rises by about 1.5 times and 62 degrees in transfer falls to about 51 in hold.
      - serious
      - The differential and common-mode loops are analysed with the switches frozen in each phase, and the lower margin is reported.
-     - stab testbench, both phases: 84 degrees or more (dm) and 86 degrees or more (cm) at tt and ff_hot; at ss_cold one frozen case has no operating point yet (open, see signoff/pending)
+     - stab testbench, both phases at every corner (68.0 degrees or more differential, 85.0 or more common-mode in the CI run of f6e64d6)
    * - V1
      - Whole-macro runs at reltol 1e-3 stopped with 'timestep too small' at the rising edge of p2, where the strong OTAs slew and their boosters saturate: reject at ss_cold cut to 1.6 us stopped at 0.906 us, and the chain at ss_cold and ff_hot stopped at 11.2 and 3.2 us. Breakpoints of the controller's dac_bridge land near that edge.
      - serious
