@@ -43,7 +43,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **d_cosim cannot be reset.** A first operating point followed by `alterparam` and `reset` left Icarus stopped ("This VVP simulation has already run"). The presets therefore take the divider levels from the design (vdd/2 and vdd/4) and no circuit is reset.
 - **Whole-macro transient too slow.** At reltol 1e-4 with a 1 ns step limit one microsecond of the macro took six minutes. reltol 1e-3, the KLU solver and a 5 ns step limit took 300 ns from 188 s to 12 s.
 - **Whole-macro runs stopped at the rising edge of p2.** At reltol 1e-3 the chain stopped with 'timestep too small' at 11.2 us at ss_cold and 3.2 us at ff_hot, and reject at 0.9 us at ss_cold, each 7 to 12 ns after the clock's falling edge. There p2 rises, the strong OTAs slew and their boosters saturate, and Newton failed at that tolerance. Changing adc_bridge delays, thresholds or minbreak moved nothing, and dac_bridge edges of 1 ns or 10 ps only moved the stop. KLU, xtrtol, rshunt, gmin and itl4 were tried at reltol 1e-3 and did not help, and xtrtol=7 moved the sampled output by 3.6 mV. Every bench now runs with gear, reltol 1e-4 and KLU, set once in the sign-off configuration. The full reject deck at ss_cold then ran to its end (31.3 dB, 8.9 minutes).
-- **A faster truncation tolerance stopped two crossings.** Any XSPICE device makes ngspice cut trtol from 7 to 1, so chain, reject and trim, which hold the controller's d_cosim, take about 1240 time points a clock against 730 at trtol 7. With xtrtol=7 reject ran 2.2 times faster at tt, its sampled output moved by at most 8 uV on a 24 mV peak, and chain and reject ran to their end at tt, ss_cold and ff_hot. At the crossings, though, reject stopped with 'timestep too small' at ss, 1.08 V, 85 C (1.53 us) and at ff, 1.32 V, -20 C (3.40 us), and at ff, 1.32 V, 85 C with slow passives the rejection read 54.8 dB against 75.8 dB at trtol 1. At trtol 1 all five crossings ran to their end. The setting was withdrawn, and the whole-macro testbenches keep trtol 1.
+- **A faster truncation tolerance stopped two crossings.** Any XSPICE device makes ngspice cut trtol from 7 to 1, so chain, reject and trim, which hold the controller's d_cosim, take about 1240 time points a clock against 730 at trtol 7. With xtrtol=7 reject ran 2.2 times faster at tt, its sampled output moved by at most 8 uV on a 24 mV peak, and chain and reject ran to their end at tt, ss_cold and ff_hot. At the crossings, though, reject stopped with 'timestep too small' at ss, 1.08 V, 85 C (1.53 us) and at ff, 1.32 V, -20 C (3.40 us), and at ff, 1.32 V, 85 C with slow passives the rejection read 54.8 dB against 75.8 dB at trtol 1. At trtol 1 all five crossings ran to their end. Both stops fell at the edge where clkgen's gap delay releases the next early phase, and with the four rppd resistors of clkgen's delay lines replaced by plain resistors of the same value, both decks ran to their end at trtol 7. The setting was withdrawn, and the whole-macro testbenches keep trtol 1.
 - **Clock generator set the pace of the whole macro.** Its 32 chained delay gates made every clock edge ripple through about forty stages. One RC stage of an rppd resistor and a cap_cmim per delay now gives gaps of 4.1, 5.3 and 7.3 ns at ff_hot, tt and ss_cold and made its own testbench three times faster.
 
 ## Measurements
