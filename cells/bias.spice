@@ -21,5 +21,10 @@ xod ib_d vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xob
 xoe ib_e vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xod
 xof ib_f vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xoe
 xog ib_g vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xof
-xot ib_trim vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2  $ as xog
+
+* trim reference, a resistor into the DAC diode
+* Its current (vdd - Vgs)/R follows the supply and the NMOS threshold much as the
+* latch input pair's gm does, so the trim step holds over corners where a copy of
+* the core current would not. It needs no start-up and shares no mismatch with the core.
+xrt vdd ib_trim vss rppd w=0.5u l=30u b=9                $ about 160 kOhm, 5.3 uA at tt for a 3.0 mV step
 .ends bias

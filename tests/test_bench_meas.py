@@ -206,6 +206,26 @@ def test_step_bad_input_fails(tmp_path, case):
     assert one(figures, "trim_range_mv") is None, log
 
 
+def edge_signal(rise, fall):
+    return [(0, 0), (rise, 0), (rise + 1e-9, VDD), (fall, VDD), (fall + 1e-9, 0)]
+
+
+@pytest.mark.parametrize("case", ["below the up ramp", "beyond the up ramp", "above the down ramp", "beyond the down ramp"])
+def test_step_threshold_outside_ramp_fails(tmp_path, case):
+    print(f"trim step: threshold {case} must fail")
+    rise, fall = threshold_times(50e-3, -45e-3)
+    down = TCHAR + TSWEEP + 0.25e-6
+    rise, fall = {
+        "below the up ramp": (TCHAR + 5e-9, fall),
+        "beyond the up ramp": (TCHAR + TSWEEP + 0.1e-6, fall),
+        "above the down ramp": (rise, down + 5e-9),
+        "beyond the down ramp": (rise, down + TSWEEP + 0.1e-6),
+    }[case]
+    figures, log = run_ngspice(tmp_path, step_deck(edge_signal(rise, fall)))
+    assert one(figures, "trim_step_mv") is None, log
+    assert one(figures, "trim_range_mv") is None, log
+
+
 # start-up
 
 def startup_deck(cases):
