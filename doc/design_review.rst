@@ -142,3 +142,13 @@ The plan was reviewed before design work by working concrete cases through it by
      - moderate
      - None yet. The other crossings keep 66 degrees or more, and F's booster crossover near its main crossover is the first suspect.
      - make crossings (doc/crossings.md)
+   * - T1
+     - The trim step spanned 2.35 to 2.83 mV over the 10 samples at ss_cold, against 2.6 mV. The constant-gm trim current spreads 2.34 times from ss_cold to ff_hot, the latch input pair's gm only 1.58 times, and the beta-multiplier pair's mismatch added about 8%.
+     - serious
+     - ib_trim is a resistor current (vdd - Vgs)/R into the DAC diode, which follows the latch's gm and shares no mismatch with the bias core. The step spans 2.92 to 3.71 mV over 10 samples at each corner.
+     - trim_step (own row) over 10 samples at every corner
+   * - T2
+     - Because the trim current follows the supply, a supply that moves after the trim scales the correction with it. A drop from 1.2 to 1.08 V cuts (vdd - Vgs)/R by about 17%, so a 10 mV offset trimmed at 1.2 V would leave about 1.7 mV more residual.
+     - moderate
+     - None yet. No testbench steps the supply after the trim, so the case is open.
+     - not covered (trim_supply_drift on signoff/pending)

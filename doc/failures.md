@@ -77,4 +77,4 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Coarse step resolution.** At 2 mV a clock the step was quantised to 0.063 mV. The sweep now moves 1 mV a clock.
 - **Trim with clkgen was slow.** With clkgen and the gate load of the filter switches a sample took 7 to 11 minutes, because d_cosim sets XSPICE's trtol to 1 and a clock needs about 1300 time points. The trim testbench therefore keeps its kit-cell clock pair.
 - **Threshold moves between calibration and release at ss_cold.** With clkgen one ss_cold sample ended 2.78 mV off although every vote of the search agreed, so the latch threshold after release lay at least 1.2 mV from the one during calibration. A 2 kOhm source gave the same thresholds as 20 kOhm. This is open.
-- **Step below its window at ss_cold.** The step spans 2.35 to 2.83 mV at ss_cold, and most of the spread comes from the mismatch of the bias's beta-multiplier pair, which sets ib_trim. This is open.
+- **Step outside its window over corners.** The step spanned 2.35 to 2.83 mV at ss_cold against 2.6 mV. ib_trim was a copy of the constant-gm core, whose current spreads 2.34 times from ss_cold to ff_hot, while the latch input pair's gm, set by vcmo less the threshold, spreads only 1.58 times, and the mismatch of the beta-multiplier pair added about 8%. ib_trim is now a resistor current (vdd - Vgs)/R into the DAC diode, which follows the latch's gm. A 149 kOhm resistor gave 3.05 to 3.84 mV over 10 samples at each corner, and 160 kOhm centres the step at 2.92 to 3.71 mV.
