@@ -78,3 +78,6 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Trim with clkgen was slow.** With clkgen and the gate load of the filter switches a sample took 7 to 11 minutes, because d_cosim sets XSPICE's trtol to 1 and a clock needs about 1300 time points. The trim testbench therefore keeps its kit-cell clock pair.
 - **Threshold moves between calibration and release at ss_cold.** With clkgen one ss_cold sample ended 2.78 mV off although every vote of the search agreed, so the latch threshold after release lay at least 1.2 mV from the one during calibration. A 2 kOhm source gave the same thresholds as 20 kOhm. This is open.
 - **Step outside its window over corners.** The step spanned 2.35 to 2.83 mV at ss_cold against 2.6 mV. ib_trim was a copy of the constant-gm core, whose current spreads 2.34 times from ss_cold to ff_hot, while the latch input pair's gm, set by vcmo less the threshold, spreads only 1.58 times, and the mismatch of the beta-multiplier pair added about 8%. ib_trim is now a resistor current (vdd - Vgs)/R into the DAC diode, which follows the latch's gm. A 149 kOhm resistor gave 3.05 to 3.84 mV over 10 samples at each corner, and 160 kOhm centres the step at 2.92 to 3.71 mV.
+- **Clock gap measurement accepted missing phases.** The gap vector started as 0 to 3, so a failed edge search printed 0 ns, or 3 ns when only the last search failed, which passes the 3 ns limit, and a missing p1_b was left out silently. The measurement is now an include file (benches/clkgen_meas.inc) in which every edge starts at a failing value, with known-answer tests.
+- **Untrimmed offset read 1.97 mV at least.** The pre-trim ramp moves 4 mV a clock and one decision falls exactly at its zero crossing, so every offset between -4 and 4 mV reads 1.97 or 2.03 mV. This is open, and the figure is printed only.
+- **clkgen's delay resistors slow every clocked run.** In clkgen alone at ss_cold, replacing the four rppd resistors of the delay stages by plain resistors cut the time points from 4862 to 1835 over 8 clocks, because the r3_cmc model needs picosecond steps where an inverter drives it with a fast edge. A trim sample with clkgen takes 3.9 minutes at ss_cold. This is open.
