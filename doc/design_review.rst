@@ -121,7 +121,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The evidence for the new simulation settings covered 1.6 us of the reject testbench only, while the recorded stops lay at 3.2 to 11.2 us, and ff_hot had not been run.
      - moderate
      - The full-length decks run to their end at every corner, and the crossings are run by make crossings, before the pending list is updated.
-     - chain and reject at every corner, doc/crossings.md
+     - chain and reject at every corner in CI, and reject at every crossing in make crossings (doc/crossings.md)
    * - R15
      - G of 3 units raises the kT/C noise at the output by about 16%, to about 0.7 mV.
      - moderate
@@ -152,3 +152,18 @@ The plan was reviewed before design work by working concrete cases through it by
      - moderate
      - None yet. No testbench steps the supply after the trim, so the case is open.
      - not covered (trim_supply_drift on signoff/pending)
+   * - X3
+     - At ss, 1.08 V, -20 C with fast passives the trim left 2.75 mV of offset in one of two samples, although the step there is 3.65 mV and the residual should stay under half a step.
+     - serious
+     - None yet. The latch threshold moving between calibration and release, seen once before with clkgen at ss_cold, is the first suspect.
+     - make crossings (doc/crossings.md), crossing_trim on signoff/pending
+   * - X4
+     - Over 10 samples the trim step reaches 4.0004 mV at ss, 1.08 V, 85 C and falls to 2.57 mV at ff, 1.32 V, -20 C. The resistor trim current centres the sign-off corners but spreads 1.56 times over the crossings, against the window's 1.54.
+     - moderate
+     - None yet.
+     - make crossings (doc/crossings.md), crossing_trim_step on signoff/pending
+   * - X5
+     - With xtrtol=7 the whole-macro reject testbench stopped with 'timestep too small' at two crossings, at the edge where clkgen's gap delay releases the next early phase. With plain resistors in place of clkgen's four rppd delay resistors it ran through.
+     - serious
+     - xtrtol=7 was withdrawn, so the macro keeps trtol 1 and reject runs to its end at every corner and crossing. A clkgen delay without rppd resistors is not built yet (ci_budget on signoff/pending).
+     - reject in make crossings (doc/crossings.md) and in CI
