@@ -1,11 +1,10 @@
 """Known-answer tests of the trim, trim step and start-up measurements"""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_run import one, run_ngspice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.2
@@ -26,37 +25,6 @@ TCHAR = 1.5e-6
 TSWEEP = 13.75e-6
 VSTART = 25e-3
 VSPAN = 55e-3
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)?\s*$", re.IGNORECASE)
-
-
-def run_ngspice(folder, deck):
-    """Run one deck in batch mode and return its printed figures and the log."""
-    path = folder / "kat.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-        except (TypeError, ValueError):
-            figures.setdefault(match.group(1).lower(), []).append(None)
-    return figures, log
-
-
-def one(figures, name):
-    """The single numeric value printed under name, or None where it failed or is absent."""
-    values = figures.get(name, [])
-    if len(values) != 1 or values[0] is None:
-        return None
-    return values[0]
-
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"

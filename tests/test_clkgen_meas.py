@@ -1,11 +1,10 @@
 """Known-answer tests of the clock generator measurements"""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_run import one, run_ngspice
 
 MEAS = Path(__file__).resolve().parent.parent / "benches" / "clkgen_meas.inc"
 VDD = 1.2
@@ -14,37 +13,6 @@ FIRST_FALL = 30e-9
 EDGE = 0.2e-9
 STOP = 1.08e-6
 PHASES = ("p1", "p1e", "p1q", "p1qe", "p1nq", "p1nqe", "p2", "p2e", "p2q", "p2qe", "p2nq", "p2nqe")
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)?\s*$", re.IGNORECASE)
-
-
-def run_ngspice(folder, deck):
-    """Run one deck in batch mode and return its printed figures and the log."""
-    path = folder / "kat.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-        except (TypeError, ValueError):
-            figures.setdefault(match.group(1).lower(), []).append(None)
-    return figures, log
-
-
-def one(figures, name):
-    """The single numeric value printed under name, or None where it failed or is absent."""
-    values = figures.get(name, [])
-    if len(values) != 1 or values[0] is None:
-        return None
-    return values[0]
-
 
 def wave(intervals, active_high=True):
     """PWL of a gate that conducts over each (on, off) interval, edges centred on the times."""
