@@ -135,12 +135,12 @@ The plan was reviewed before design work by working concrete cases through it by
    * - X1
      - At ff, 1.08 V and 85 C the strong OTA's branches carry 1.9 times their typical current, and with 150 mV on each output the cascodes leave saturation, so A settles in 264 ns. At ss, 1.08 V and 85 C A settles in 100.5 ns. The branch current is the difference of two mirrors (15 to 57 uA over the range) and the fold reference is an I R drop that rises 1.74 times.
      - serious
-     - None yet. A weak-inversion fold reference with cascoded bias diodes brought the ff case to 68 ns but ss_cold to 101 to 105 ns, so the committed OTA stays and the case is open.
+     - None taken yet. Most of the ff case is the testbench's CMFB preset, which depends on vdd alone and lies 54 mV low there; with the right preset the committed OTA settles in 78.2 ns. A candidate OTA with its common-mode loop on part of the tail settles in 82.9 ns at ss, 1.08 V, 85 C and is not yet run in the whole macro (branch ota-tail-cmfb).
      - make crossings (doc/crossings.md)
    * - X2
      - At ff, 1.32 V and -20 C integrator F keeps 59.5 degrees of differential loop margin in its weaker phase, against 60.
      - moderate
-     - None yet. The other crossings keep 66 degrees or more, and F's booster crossover near its main crossover is the first suspect.
+     - None taken yet. F's branch current falls to 22 uA there. The candidate OTA of branch ota-tail-cmfb, whose branch current is set by fixed tops, keeps 66.1 degrees.
      - make crossings (doc/crossings.md)
    * - T1
      - The trim step spanned 2.35 to 2.83 mV over the 10 samples at ss_cold, against 2.6 mV. The constant-gm trim current spreads 2.34 times from ss_cold to ff_hot, the latch input pair's gm only 1.58 times, and the beta-multiplier pair's mismatch added about 8%.
