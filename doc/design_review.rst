@@ -26,7 +26,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - A search from the top bit ends up to a whole step below the threshold, so the residual lies in [-s, 0).
      - serious
      - A half step is added once the search has ended, and the step is held between 2.6 and 4.0 mV.
-     - trim testbench (offset_mv, trim_step_mv)
+     - trim testbench (offset_mv) and trim_step testbench (trim_step_mv)
    * - R4
      - 60 dB of OTA gain moves the window margin by 0.08 dB, more than the guard leaves, and the cascode gain falls by 6 to 12 dB at ff_hot.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The phase-margin testbench named no clock phase. In the hold phase A loses A1, A2 and A3 from its summing node and B1 and E2 from its output, so the crossover rises by about 1.5 times and 62 degrees in transfer falls to about 51 in hold.
      - serious
      - The differential and common-mode loops are analysed with the switches frozen in each phase, and the lower margin is reported.
-     - stab testbench, both phases at every corner (68.0 degrees or more differential, 85.0 or more common-mode in the CI run of f6e64d6)
+     - stab testbench, both phases at every corner (68.0 degrees or more differential, 85.0 or more common-mode in the CI run of 9d8e6de)
    * - V1
      - Whole-macro runs at reltol 1e-3 stopped with 'timestep too small' at the rising edge of p2, where the strong OTAs slew and their boosters saturate: reject at ss_cold cut to 1.6 us stopped at 0.906 us, and the chain at ss_cold and ff_hot stopped at 11.2 and 3.2 us. Breakpoints of the controller's dac_bridge land near that edge.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - V5
      - The trim testbench made pc and p2 from a pair of kit cells instead of clkgen, 3 of 10 ss_cold samples stopped during the supply ramp, the step left the 2.6 to 4.0 mV window (2.41 mV at ss_cold, 4.0006 mV at ff_hot), and its .meas formulas had no known-answer test.
      - serious
-     - The step-and-range characterisation is a testbench of its own (trim_step) with a row that holds the step window, and the measurements are include files with known-answer tests. Every generator that drives a kit buffer is a Norton source, which cured the remaining stops. With clkgen a sample took 7 to 11 minutes, so the trim testbench keeps its kit-cell clock pair (open, with the step window at ss_cold).
+     - The step-and-range characterisation is a testbench of its own (trim_step) with a row that holds the step window, and the measurements are include files with known-answer tests. Every generator that drives a kit buffer is a Norton source, which cured the remaining stops. With clkgen a sample took 7 to 11 minutes, and 3.9 minutes with a lumped switch load, so the trim testbench keeps its kit-cell clock pair (open). The step window holds at every sign-off corner since the trim current became a resistor current (T1).
      - trim (slicer_offset, trim_clocks) and trim_step over 10 samples at every corner, tests/test_bench_meas.py
    * - V6
      - The stab command found no operating point for E frozen in p1 at ss_cold, and no booster loop's margin was shown (one earlier booster peaked at 250 MHz with 17 degrees).
