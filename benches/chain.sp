@@ -31,7 +31,7 @@ xlr ready_b ready vdd 0 sg13g2_inv_1
 
 .control
 save v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(wake) v(ready) v(sp) v(sn) i(vdd)
-tran 1n 21u
+tran 1n 17.5u
 wrdata chain.dat v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(wake) v(ready) v(sp) v(sn) i(vdd)
 .endc
 .end

@@ -5,17 +5,19 @@
 xn0 ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1          $ NMOS diode, 5 uA per 2 um finger, L 1u for the mirror ratio
 xn2 vcp ib vss vss sg13_lv_nmos w=2u l=1u ng=1         $ 5 uA into the PMOS diode
 xp0 vcb vcb vdd vdd sg13_lv_pmos w=6u l=1u ng=1        $ PMOS diode, gm/ID 12 at 5 uA
-xrc vcb vcp vss rppd w=0.5u l=43u b=1                   $ 45 kOhm, PMOS cascode gate 0.24 V below vcb
+xrc vcb vcp vss rppd w=0.5u l=38u b=1                   $ 39 kOhm, PMOS cascode gate 0.21 V below vcb, splits the top headroom evenly
 xp3 vfr vcb vdd vdd sg13_lv_pmos w=6u l=1u ng=1        $ 5 uA into the fold reference
 xrf vfr vss vss rppd w=0.5u l=46u b=1                   $ 48 kOhm, fold nodes near 0.25 V, tracks the sink vdsat
 
 * input pair and tail
-xp4 tail vcb vdd vdd sg13_lv_pmos w=288u l=1u ng=48    $ 240 uA, 48 times the diode, the gm that the coupled A-D-F mode needs
+* The common-mode loop trims the tail, so the tops alone set the branch current.
+xp4 tail vcb vdd vdd sg13_lv_pmos w=216u l=1u ng=36    $ 190 uA, 36 times the diode
+xp4c tail cmc vdd vdd sg13_lv_pmos w=114u l=1u ng=19   $ common-mode share, 60 uA at tt, 19 fingers hold cmc near 0.75 V at tt
 xp1a fn inp tail tail sg13_lv_pmos w=480u l=0.18u ng=48  $ gm/ID 25 at 120 uA for 3 mS, its 0.2 pF is under 10% of the summing node
 xp1b fp inn tail tail sg13_lv_pmos w=480u l=0.18u ng=48  $ as xp1a
 
 * fold sinks
-xn1a fp ib vss vss sg13_lv_nmos w=66u l=1u ng=33       $ 165 uA, half the pair plus the branch, which is about 30 uA at tt and 15 uA at ss_cold
+xn1a fp ib vss vss sg13_lv_nmos w=66u l=1u ng=33       $ 165 uA, half the pair plus the branch
 xn1b fn ib vss vss sg13_lv_nmos w=66u l=1u ng=33  $ as xn1a
 
 * NMOS cascodes, gates boosted
@@ -25,8 +27,8 @@ xn7b outn gn fn vss sg13_lv_nmos w=50u l=0.5u ng=10  $ as xn7a
 * PMOS cascodes and tops
 xp6a outp vcp sp vdd sg13_lv_pmos w=60u l=0.5u ng=10    $ short and narrow for less output capacitance
 xp6b outn vcp sn vdd sg13_lv_pmos w=60u l=0.5u ng=10  $ as xp6a
-xp5a sp cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=9       $ nine times the diode, the common-mode loop trims it to the branch current
-xp5b sn cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=9  $ as xp5a
+xp5a sp vcb vdd vdd sg13_lv_pmos w=33u l=1u ng=11      $ 30 uA branch, 5.5 times the diode in 3 um fingers
+xp5b sn vcb vdd vdd sg13_lv_pmos w=33u l=1u ng=11  $ as xp5a
 
 * gain-boost amplifier for fp
 xpat tp vcb vdd vdd sg13_lv_pmos w=12u l=1u ng=2       $ 10 uA tail, twice the diode

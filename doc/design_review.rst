@@ -135,12 +135,12 @@ The plan was reviewed before design work by working concrete cases through it by
    * - X1
      - At ff, 1.08 V and 85 C the strong OTA's branches carry 1.9 times their typical current, and with 150 mV on each output the cascodes leave saturation, so A settles in 264 ns. At ss, 1.08 V and 85 C A settles in 100.5 ns. The branch current is the difference of two mirrors (15 to 57 uA over the range) and the fold reference is an I R drop that rises 1.74 times.
      - serious
-     - None taken yet. Most of the ff case is the testbench's CMFB preset, which depends on vdd alone and lies 54 mV low there; with the right preset the committed OTA settles in 78.2 ns. A candidate OTA with its common-mode loop on part of the tail settles in 82.9 ns at ss, 1.08 V, 85 C and is not yet run in the whole macro (branch ota-tail-cmfb).
+     - Most of the ff case was the testbench's CMFB preset, which depended on vdd alone and lay 54 mV low there. Each control node is now held, for the operating point only, at the level of a resting copy of its OTA (benches/filter_preset.inc). The strong OTA now lets its common-mode loop trim part of the tail and sets the branch from vcb through fixed tops, and with the new preset it settles in 82.4 ns at ss, 1.08 V, 85 C and 66.8 ns at ff, 1.08 V, 85 C.
      - make crossings (doc/crossings.md)
    * - X2
      - At ff, 1.32 V and -20 C integrator F keeps 59.5 degrees of differential loop margin in its weaker phase, against 60.
      - moderate
-     - None taken yet. F's branch current falls to 22 uA there. The candidate OTA of branch ota-tail-cmfb, whose branch current is set by fixed tops, keeps 66.1 degrees.
+     - F's branch current fell to 22 uA there, because it was the difference of two mirrors. The strong OTA's branch is now set by fixed tops from vcb, and F keeps 66.1 degrees.
      - make crossings (doc/crossings.md)
    * - T1
      - The trim step spanned 2.35 to 2.83 mV over the 10 samples at ss_cold, against 2.6 mV. The constant-gm trim current spreads 2.34 times from ss_cold to ff_hot, the latch input pair's gm only 1.58 times, and the beta-multiplier pair's mismatch added about 8%.

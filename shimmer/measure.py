@@ -79,7 +79,7 @@ def two_tone_amplitudes(times, samples, freqs):
     return [float(np.hypot(coefficients[2 * k], coefficients[2 * k + 1])) for k in range(len(freqs))]
 
 
-def wake_period(time, wake, ready, vdd, periods=4):
+def wake_period(time, wake, ready, vdd, periods=3):
     """Mean period of wake over the given number of periods after ready rises.
 
     Wake is released at ready, and if the slicer already reads high then, that

@@ -80,7 +80,7 @@ def test_wake_period_after_ready():
     assert start == pytest.approx(8e-6, abs=1e-9)
 
 
-def test_wake_period_needs_five_edges():
+def test_wake_period_needs_four_edges():
     print("a short wake record must fail")
     time = np.arange(0, 12e-6, 0.5e-9)
     ready = np.where(time > 8e-6, VDD, 0.0)
@@ -203,6 +203,7 @@ def test_wake_release_edge_is_not_a_period():
     tone = square(time, 2.5e-6, 6.9e-6)
     wake = np.where(time > 7.4e-6 + 0.25e-6, tone, 0.0)
     period, _, _ = measure.wake_period(time, wake, ready, VDD)
-    assert period == pytest.approx(2.5e-6, rel=1e-6)
+    # Edges of a sampled square are placed to within half the 0.5 ns grid
+    assert period == pytest.approx(2.5e-6, abs=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.wake_period(time, np.where(time > 7.7e-6, VDD, 0.0), ready, VDD)

@@ -25,8 +25,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Booster next to the main crossover.** With one unit on each booster output the booster crossed at 40 to 50 MHz, beside the main loop's crossover, and F kept only 61 degrees in hold at ss_cold. Two units give 69 degrees and 82 ns, three units 100 ns. A booster that crosses below the main loop's bandwidth is therefore not only a harmless doublet here.
 - **Branch current follows the corner.** The fold sinks and the tail are mirrored through different paths with the fold node near 0.18 V, so the branch current is about 30 uA at tt and 15 uA at ss_cold and swells at ff. At ff, 1.08 V and 85 C the cascodes then lose their saturation margin with 150 mV of swing on each side, and A settled in 274 ns there.
 
-- **Settle preset wrong at 1.08 V with fast devices.** The preset of every CMFB control node depends on vdd alone, so at ff, 1.08 V, 85 C it lies 54 mV below the operating point. The output common mode then starts 200 to 265 mV high, and A settled in 264 ns. With the right preset the same OTA settles in 78.2 ns. The fix is open, in the testbench.
-- **Branch current was the difference of two mirrors.** The strong OTA's branch current ran at 15, 30 and 57 uA over the corners and 22 uA at ff, 1.32 V, -20 C, where F kept 59.5 degrees. A candidate lets the common-mode loop trim part of the tail and sets the branch from vcb through fixed tops (29.7 uA at tt, 17.9 to 39.8 uA over every corner and crossing). F then keeps 66.1 degrees, and ss, 1.08 V, 85 C settles in 82.9 ns. Tops at 6 and 5 diode widths lengthened the ss_cold tail to 91.5 and 88.8 ns, because the amplitude of its 15 ns mode changes sign between them, and 5.5 widths gave 77 ns. The candidate is not yet taken into the macro.
+- **Settle preset wrong at 1.08 V with fast devices.** The preset of every CMFB control node depended on vdd alone, so at ff, 1.08 V, 85 C it lay 54 mV below the operating point, and A settled in 264 ns. The control node drives about 1 pF of gate against two 75 fF sense capacitors, so the output common mode moves several times any preset error, and it started 200 to 265 mV high. A switch that held each control node at the CMFB's DC law (cmc = vcb + output common mode - vcmo) for the operating point was no better: the common mode still rose by 150 mV within 50 ns at tt, because the OTAs need their control node somewhat above vcb. The testbenches now hold each control node, for the operating point only, at the level of a resting copy of its OTA on its own bias, and the common mode stays within 15 mV of vcmo through the step. With that preset the former OTA settles in 79.0 ns at ff, 1.08 V, 85 C.
+- **Branch current was the difference of two mirrors.** The former strong OTA's branch current ran at 15, 30 and 57 uA over the corners and 22 uA at ff, 1.32 V, -20 C, where F kept 59.5 degrees. The OTA now lets the common-mode loop trim part of the tail and sets the branch from vcb through fixed tops (29.7 uA at tt, 17.9 to 39.8 uA over every corner and crossing), and F keeps 66.1 degrees there. Tops at 6 and 5 diode widths lengthened the ss_cold tail to 91.5 and 88.8 ns, because the amplitude of its 15 ns mode changes sign between them, and 5.5 widths gave 77 ns with the former preset and 87.4 ns with the resting-copy preset.
 
 ## Bias
 
