@@ -163,7 +163,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - None yet.
      - make crossings (doc/crossings.md), crossing_trim_step on signoff/pending
    * - X5
-     - With xtrtol=7 the whole-macro reject testbench stopped with 'timestep too small' at two crossings, at the edge where clkgen's gap delay releases the next early phase. With plain resistors in place of clkgen's four rppd delay resistors it ran through.
+     - With xtrtol=7 set through the configuration's init commands, the whole-macro reject testbench stopped with 'timestep too small' at two crossings, at the edge where clkgen's gap delay releases the next early phase. With plain resistors in place of clkgen's four rppd delay resistors it ran through. A later run with xtrtol=7 set in .spiceinit ran both crossings to their end with the rppd resistors too, so the cause of the stops is not established.
      - serious
-     - xtrtol=7 was withdrawn, so the macro keeps trtol 1 and reject runs to its end at every corner and crossing. A clkgen delay without rppd resistors is not built yet (ci_budget on signoff/pending).
+     - xtrtol=7 was withdrawn, so the macro keeps trtol 1 and reject runs to its end at every corner and crossing. A clkgen without rppd resistors saved only 3% of reject's time points, so it was not taken (doc/failures.md).
      - reject in make crossings (doc/crossings.md) and in CI

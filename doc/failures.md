@@ -46,7 +46,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **d_cosim cannot be reset.** A first operating point followed by `alterparam` and `reset` left Icarus stopped ("This VVP simulation has already run"). The presets therefore take the divider levels from the design (vdd/2 and vdd/4) and no circuit is reset.
 - **Whole-macro transient too slow.** At reltol 1e-4 with a 1 ns step limit one microsecond of the macro took six minutes. reltol 1e-3, the KLU solver and a 5 ns step limit took 300 ns from 188 s to 12 s.
 - **Whole-macro runs stopped at the rising edge of p2.** At reltol 1e-3 the chain stopped with 'timestep too small' at 11.2 us at ss_cold and 3.2 us at ff_hot, and reject at 0.9 us at ss_cold, each 7 to 12 ns after the clock's falling edge. There p2 rises, the strong OTAs slew and their boosters saturate, and Newton failed at that tolerance. Changing adc_bridge delays, thresholds or minbreak moved nothing, and dac_bridge edges of 1 ns or 10 ps only moved the stop. KLU, xtrtol, rshunt, gmin and itl4 were tried at reltol 1e-3 and did not help, and xtrtol=7 moved the sampled output by 3.6 mV. Every bench now runs with gear, reltol 1e-4 and KLU, set once in the sign-off configuration. The full reject deck at ss_cold then ran to its end (31.3 dB, 8.9 minutes).
-- **A faster truncation tolerance stopped two crossings.** Any XSPICE device makes ngspice cut trtol from 7 to 1, so chain, reject and trim, which hold the controller's d_cosim, take about 1240 time points a clock against 730 at trtol 7. With xtrtol=7 reject ran 2.2 times faster at tt, its sampled output moved by at most 8 uV on a 24 mV peak, and chain and reject ran to their end at tt, ss_cold and ff_hot. At the crossings, though, reject stopped with 'timestep too small' at ss, 1.08 V, 85 C (1.53 us) and at ff, 1.32 V, -20 C (3.40 us), and at ff, 1.32 V, 85 C with slow passives the rejection read 54.8 dB against 75.8 dB at trtol 1. At trtol 1 all five crossings ran to their end. Both stops fell at the edge where clkgen's gap delay releases the next early phase, and with the four rppd resistors of clkgen's delay lines replaced by plain resistors of the same value, both decks ran to their end at trtol 7. The setting was withdrawn, and the whole-macro testbenches keep trtol 1.
+- **A faster truncation tolerance stopped two crossings.** Any XSPICE device makes ngspice cut trtol from 7 to 1, so chain, reject and trim, which hold the controller's d_cosim, take about 1240 time points a clock against 730 at trtol 7. With xtrtol=7 reject ran 2.2 times faster at tt, its sampled output moved by at most 8 uV on a 24 mV peak, and chain and reject ran to their end at tt, ss_cold and ff_hot. At the crossings, though, reject stopped with 'timestep too small' at ss, 1.08 V, 85 C (1.53 us) and at ff, 1.32 V, -20 C (3.40 us), and at ff, 1.32 V, 85 C with slow passives the rejection read 54.8 dB against 75.8 dB at trtol 1. At trtol 1 all five crossings ran to their end. Both stops fell at the edge where clkgen's gap delay releases the next early phase, and with the four rppd resistors of clkgen's delay lines replaced by plain resistors of the same value, both decks ran to their end at trtol 7. A later run with xtrtol=7 set in .spiceinit instead of the configuration ran both crossings to their end with the rppd resistors too, so the cause of the stops is not established. The setting was withdrawn, and the whole-macro testbenches keep trtol 1.
 - **Clock generator set the pace of the whole macro.** Its 32 chained delay gates made every clock edge ripple through about forty stages. One RC stage of an rppd resistor and a cap_cmim per delay now gives gaps of 4.1, 5.3 and 7.3 ns at ff_hot, tt and ss_cold and made its own testbench three times faster.
 
 ## Measurements
@@ -83,4 +83,4 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Step outside its window over corners.** The step spanned 2.35 to 2.83 mV at ss_cold against 2.6 mV. ib_trim was a copy of the constant-gm core, whose current spreads 2.34 times from ss_cold to ff_hot, while the latch input pair's gm, set by vcmo less the threshold, spreads only 1.58 times, and the mismatch of the beta-multiplier pair added about 8%. ib_trim is now a resistor current (vdd - Vgs)/R into the DAC diode, which follows the latch's gm. A 149 kOhm resistor gave 3.05 to 3.84 mV over 10 samples at each corner, and 160 kOhm centres the step at 2.92 to 3.71 mV.
 - **Clock gap measurement accepted missing phases.** The gap vector started as 0 to 3, so a failed edge search printed 0 ns, or 3 ns when only the last search failed, which passes the 3 ns limit, and a missing p1_b was left out silently. The measurement is now an include file (benches/clkgen_meas.inc) in which every edge starts at a failing value, with known-answer tests.
 - **Untrimmed offset read 1.97 mV at least.** The pre-trim ramp moves 4 mV a clock and one decision falls exactly at its zero crossing, so every offset between -4 and 4 mV reads 1.97 or 2.03 mV. This is open, and the figure is printed only.
-- **clkgen's delay resistors slow every clocked run.** In clkgen alone at ss_cold, replacing the four rppd resistors of the delay stages by plain resistors cut the time points from 4862 to 1835 over 8 clocks, because the r3_cmc model needs picosecond steps where an inverter drives it with a fast edge. A trim sample with clkgen takes 3.9 minutes at ss_cold. This is open.
+- **clkgen's delay resistors do not set the pace.** In clkgen alone at ss_cold, without its switch load, plain resistors in place of the four rppd resistors of the delay stages cut the time points from 4862 to 1835 over 8 clocks. On its real switch load at tt the same change gave 4124 time points against 4123, because the edges of the switch gates set the step there. A clkgen whose delays are NOR4 and NAND4 stages with tied inputs (one cap_cmim on each gap stage, no rppd) took reject at tt from 28120 to 27244 time points (8.8 to 8.2 CPU minutes), but left a gap of only 3.11 ns and an early lead of 0.42 ns at ff, 1.32 V, -20 C. Twelve dlygate4sd3 cells met every timing limit but added 49% of time points to reject, and NOR4 stages on a cap_cmim followed by an inverter spread 3.2 times from ss_cold to ff, 1.32 V, -20 C. The rppd stages were kept.
