@@ -2,7 +2,7 @@
 .subckt trimdac vdd vss ib t0 t1 t2 t3 t4 th trp trn
 
 * reference diode, 15 units
-xd ib ib vss vss sg13_lv_nmos w=4.4u l=4u ng=15              $ 15 units less 2%, so 5.3 uA of ib gives 0.38 uA a unit at tt
+xd ib ib vss vss sg13_lv_nmos w=4.4u l=4u ng=15              $ 15 units less 2%, so 5.6 uA of ib gives 0.39 uA a unit at tt
 
 * bit complements
 xi0 t0_b t0 vdd vss sg13g2_inv_1
