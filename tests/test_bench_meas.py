@@ -1,5 +1,6 @@
 """Known-answer tests of the trim, trim step and start-up measurements"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -10,15 +11,32 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.2
 CLOCK = 250e-9
 
-# timing of benches/trim.sp
-TRST = 4.75e-6
-TPOST = 11.5e-6
-TLEAD = 0.25e-6
-TRAMP = 3e-6
-VPOST = 3e-3
-TPRE = 1.5e-6
-TPRE_RAMP = 3e-6
-VPRE = 24e-3
+# timing of benches/trim.sp, read from its parameters
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def bench_params(path):
+    params = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.param\s+(\w+)=([-+0-9.e]+)([fpnumk]?)\s*$", line, re.IGNORECASE)
+        if match:
+            params[match.group(1).lower()] = float(match.group(2)) * SCALE.get(match.group(3).lower(), 1.0)
+    return params
+
+
+TRIM = bench_params(BENCHES / "trim.sp")
+TRST = TRIM["trst"]
+TPOST = TRIM["tpost"]
+TLEAD = TRIM["tlead"]
+TRAMP = TRIM["tramp"]
+VPOST = TRIM["vpost"]
+TCLK0 = TRIM["tclk0"]
+TPRE = TRIM["tpre"]
+VPRE = TRIM["vpre"]
+VFINE = TRIM["vfine"]
+NCOARSE = int(TRIM["ncoarse"])
+NFINE = int(TRIM["nfine"])
+DECISION_DELAY = 6e-9
 
 # timing of benches/trim_step.sp
 TCHAR = 1.5e-6
@@ -41,17 +59,18 @@ def pulse_at(at, width, edge=1e-9):
 # trim
 
 def trim_deck(ready=None, wake=None, dec=None, extra=""):
+    names = ("vdd", "tclk", "trst", "tpost", "tlead", "tramp", "vpost", "tpre", "vpre", "vfine", "ncoarse", "nfine")
+    values = {"vdd": VDD, "tclk": CLOCK, **TRIM}
     lines = [
         "trim measurements, known answers",
         ".option num_threads=1",
-        f".param vdd={VDD} tclk={CLOCK} trst={TRST} tpost={TPOST} tlead={TLEAD} tramp={TRAMP}",
-        f".param vpost={VPOST} tpre={TPRE} tpre_ramp={TPRE_RAMP} vpre={VPRE}",
+        ".param " + " ".join(f"{name}={values[name]:.6g}" for name in names),
         f"vib ib_trim 0 {pwl([(0, 0), (1e-6, 0.55), (30e-6, 0.55)])}",
     ]
     for name, points in (("ready", ready), ("wake", wake), ("dec", dec)):
         if points is not None:
             lines.append(f"v{name} {name} 0 {pwl(points)}")
-    lines += [extra, "rload ib_trim 0 1meg", ".tran 5n 16u",
+    lines += [extra, "rload ib_trim 0 1meg", f".tran 5n {TPOST + TLEAD + TRAMP + 1e-6:.6e}",
               f".include {BENCHES / 'trim_meas.inc'}", ".end", ""]
     return "\n".join(lines)
 
@@ -63,10 +82,35 @@ def wake_time(offset):
     return decision + CLOCK / 2
 
 
+def pre_ramp(time):
+    """Differential input of the untrimmed ramp at a time, as the bench's source draws it."""
+    coarse, fine = NCOARSE * CLOCK, NFINE * CLOCK
+    points = [(TPRE, -VPRE), (TPRE + coarse, -VFINE), (TPRE + coarse + fine, VFINE), (TPRE + 2 * coarse + fine, VPRE)]
+    if time <= points[0][0]:
+        return -VPRE
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return VPRE
+
+
 def dec_time(offset):
-    """First positive decision on the untrimmed ramp for an offset."""
-    slope = 2 * VPRE / TPRE_RAMP
-    return TPRE + (offset + VPRE) / slope + CLOCK / 2
+    """Rise of dec at the first clocked decision above the offset on the untrimmed ramp."""
+    clock = 0
+    while TCLK0 + clock * CLOCK < TPRE:
+        clock += 1
+    while TCLK0 + clock * CLOCK < TRST:
+        decision = TCLK0 + clock * CLOCK + DECISION_DELAY
+        if pre_ramp(decision) > offset:
+            return decision + 1e-9
+        clock += 1
+    raise ValueError(f"an offset of {offset} lies beyond the ramp")
+
+
+def pre_step(offset):
+    """Ramp step between the two decisions around an offset."""
+    rise = dec_time(offset) - 1e-9
+    return pre_ramp(rise) - pre_ramp(rise - CLOCK)
 
 
 def good_trim(offset=1.6e-3, offset_pre=-7.0e-3, clocks=25.5):
@@ -84,8 +128,33 @@ def test_trim_known_answer(tmp_path, offset, offset_pre):
     figures, log = run_ngspice(tmp_path, trim_deck(*good_trim(offset, offset_pre)))
     assert one(figures, "trim_clocks") == pytest.approx(25.5, abs=0.05), log
     assert one(figures, "offset_mv") == pytest.approx(abs(offset) * 1e3, abs=0.03), log
-    assert one(figures, "offset_pre_mv") == pytest.approx(abs(offset_pre) * 1e3, abs=0.1), log
+    tolerance = pre_step(offset_pre) * 1e3 / 2 + 0.02
+    assert one(figures, "offset_pre_mv") == pytest.approx(abs(offset_pre) * 1e3, abs=tolerance), log
     assert one(figures, "v_ib_rst") == pytest.approx(0.55, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset_pre", [0.3e-3, -0.6e-3, 0.05e-3, -2.9e-3, 3.6e-3, -5.3e-3, 17.0e-3])
+def test_untrimmed_offset_on_clocked_decisions(tmp_path, offset_pre):
+    """Decisions on the clock, so a reading that falls on the ramp's zero or its steps shows."""
+    step = pre_step(offset_pre)
+    print(f"trim: untrimmed offset {offset_pre * 1e3:+.2f} mV, ramp step there {step * 1e3:.2f} mV")
+    figures, log = run_ngspice(tmp_path, trim_deck(*good_trim(offset_pre=offset_pre)))
+    reading = one(figures, "offset_pre_mv")
+    assert reading is not None, log
+    assert reading == pytest.approx(abs(offset_pre) * 1e3, abs=step * 1e3 / 2 + 0.02), log
+    if abs(offset_pre) < VFINE:
+        assert reading == pytest.approx(abs(offset_pre) * 1e3, abs=0.27), log
+
+
+def test_untrimmed_fine_readings_follow_the_offset(tmp_path):
+    print("trim: untrimmed offsets of 0.1 and 0.9 mV read apart, in both orders")
+    readings = []
+    for offset_pre in (0.1e-3, 0.9e-3, -0.9e-3, -0.1e-3):
+        figures, log = run_ngspice(tmp_path, trim_deck(*good_trim(offset_pre=offset_pre)))
+        readings.append(one(figures, "offset_pre_mv"))
+        assert readings[-1] is not None, log
+    assert readings[1] - readings[0] == pytest.approx(0.8, abs=0.3)
+    assert readings[2] - readings[3] == pytest.approx(0.8, abs=0.3)
 
 
 def test_trim_takes_first_wake_in_either_order(tmp_path):
