@@ -11,7 +11,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.2
 CLOCK = 250e-9
 
-# timing of benches/trim.sp, read from its parameters
+# timing of the trim testbenches, read from their shared parameters
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -24,7 +24,7 @@ def bench_params(path):
     return params
 
 
-TRIM = bench_params(BENCHES / "trim.sp")
+TRIM = bench_params(BENCHES / "trim_slicer.inc")
 TRST = TRIM["trst"]
 TPOST = TRIM["tpost"]
 TLEAD = TRIM["tlead"]

@@ -78,11 +78,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Clock buffer stop at ss_cold.** About one trim_step sample in ten stopped with 'timestep too small' at a clock edge (1.25 us, inside the input buffer). A 50 Ohm series resistor and a sine source kept the stop. Every generator that drives a kit buffer is now a current source with a 50 Ohm shunt, and 30 trim_step and 27 trim samples then ran to their end.
 - **Start-up measurement passed a missing input.** With its current vector missing, the measurement printed time_us = 0, which passes. Each case now starts from failing values (time_us at the 40 us window, iref_ua at 0) and clears its vectors afterwards.
 - **Coarse step resolution.** At 2 mV a clock the step was quantised to 0.063 mV. The sweep now moves 1 mV a clock.
-- **Trim with clkgen was slow.** With clkgen and the gate load of the filter switches a sample took 7 to 11 minutes, because d_cosim sets XSPICE's trtol to 1 and a clock needs about 1300 time points. The trim testbench therefore keeps its kit-cell clock pair.
-- **Threshold moves between calibration and release at ss_cold.** With clkgen one ss_cold sample ended 2.78 mV off although every vote of the search agreed, so the latch threshold after release lay at least 1.2 mV from the one during calibration. A 2 kOhm source gave the same thresholds as 20 kOhm. This is open.
 - **Step outside its window over corners.** The step spanned 2.35 to 2.83 mV at ss_cold against 2.6 mV. ib_trim was a copy of the constant-gm core, whose current spreads 2.34 times from ss_cold to ff_hot, while the latch input pair's gm, set by vcmo less the threshold, spreads only 1.58 times, and the mismatch of the beta-multiplier pair added about 8%. ib_trim is now a resistor current (vdd - Vgs)/R into the DAC diode, which follows the latch's gm. A 149 kOhm resistor gave 3.05 to 3.84 mV over 10 samples at each corner, and 160 kOhm centres the step at 2.92 to 3.71 mV.
 - **Step outside its window at two crossings.** The resistor current stays within 2% over temperature while the latch pair's gm falls by 30% from -20 to 85 C, and the rppd corners add 10% either way, so the step read 4.0004 mV at ss, 1.08 V, 85 C and 2.57 mV at ff, 1.32 V, -20 C. The trim reference now adds to a 256 kOhm resistor current the current difference of a small copy of the latch pair, whose gates are spread by vdd/12 around vdd/2. At 60% resistor current and 40% copy, 10 samples read 2.79 to 3.72 mV at every sign-off corner and crossing. A constant-gm current would rise with temperature, the wrong way, and rsil, the kit's resistor with a positive temperature coefficient, would need about 11 mm of line.
 - **A failed measurement vanished from a maximum.** ngspice's max() in a .meas expression skips an argument whose measurement failed, so the supply-drift figure printed 4.5 mV with one threshold ramp missing. Every threshold move is now also added with zero weight, so a failed one fails the figure, and a known-answer test covers it.
 - **Clock gap measurement accepted missing phases.** The gap vector started as 0 to 3, so a failed edge search printed 0 ns, or 3 ns when only the last search failed, which passes the 3 ns limit, and a missing p1_b was left out silently. The measurement is now an include file (benches/clkgen_meas.inc) in which every edge starts at a failing value, with known-answer tests.
-- **Untrimmed offset read 1.97 mV at least.** The pre-trim ramp moves 4 mV a clock and one decision falls exactly at its zero crossing, so every offset between -4 and 4 mV reads 1.97 or 2.03 mV. This is open, and the figure is printed only.
 - **clkgen's delay resistors do not set the pace.** In clkgen alone at ss_cold, without its switch load, plain resistors in place of the four rppd resistors of the delay stages cut the time points from 4862 to 1835 over 8 clocks. On its real switch load at tt the same change gave 4124 time points against 4123, because the edges of the switch gates set the step there. A clkgen whose delays are NOR4 and NAND4 stages with tied inputs (one cap_cmim on each gap stage, no rppd) took reject at tt from 28120 to 27244 time points (8.8 to 8.2 CPU minutes), but left a gap of only 3.11 ns and an early lead of 0.42 ns at ff, 1.32 V, -20 C. Twelve dlygate4sd3 cells met every timing limit but added 49% of time points to reject, and NOR4 stages on a cap_cmim followed by an inverter spread 3.2 times from ss_cold to ff, 1.32 V, -20 C. The rppd stages were kept.
+- **Threshold moved at release.** At ss, -20 C with fast passives one sample ended 2.75 mV off although every vote of the search agreed. On a slicer-only deck with a fixed code the threshold read 1.65 mV through the cal switches and 2.85 mV through the input switches, with the common mode matched within 3 mV. The latch's kickback flows through the one switch on each input, and the on-resistance mismatch of the input switches, which calibration through the cal switches cannot see, reads as offset. It is worst at ss_cold, where the switches sit near threshold. Three switches in parallel at every position cut the move to 0.0002 mV. The input common mode, vcmo during calibration against vdd/2 after release in the former testbench, was not the cause, and the testbench now holds its input around vcmo, as the F outputs are.
+- **Untrimmed offset read 1.97 or 2.03 mV.** The pre-trim ramp moved 4 mV a clock, and one decision fell exactly on its zero, so any offset under 4 mV read 1.97 or 2.03 mV. The ramp now moves 0.5 mV a clock inside 4 mV, its zero falls halfway between two decisions, and the reading is the midpoint of the input at the first positive decision and one clock earlier. Known-answer tests now place the decisions on the clock, which the former ones did not.
+- **Trim on clkgen too slow for CI.** With clkgen and the macro's clock loads, lumped into one gate pair per phase that draws 2% less charge and gives the same gap and edges within 32 ps, a trim sample takes 8 to 11 minutes. CI therefore runs the trim on a kit-cell clock pair, and benches/trim_clkgen.sp runs it on clkgen outside CI.
