@@ -145,22 +145,22 @@ The plan was reviewed before design work by working concrete cases through it by
    * - T1
      - The trim step spanned 2.35 to 2.83 mV over the 10 samples at ss_cold, against 2.6 mV. The constant-gm trim current spreads 2.34 times from ss_cold to ff_hot, the latch input pair's gm only 1.58 times, and the beta-multiplier pair's mismatch added about 8%.
      - serious
-     - ib_trim is a resistor current (vdd - Vgs)/R into the DAC diode, which follows the latch's gm and shares no mismatch with the bias core. The step spans 2.92 to 3.71 mV over 10 samples at each corner.
+     - ib_trim mixes a resistor current (vdd - Vgs)/R with the current difference of a small copy of the latch pair, which together follow the latch's gm and share no mismatch with the bias core (X4).
      - trim_step (own row) over 10 samples at every corner
    * - T2
      - Because the trim current follows the supply, a supply that moves after the trim scales the correction with it. A drop from 1.2 to 1.08 V cuts (vdd - Vgs)/R by about 17%, so a 10 mV offset trimmed at 1.2 V would leave about 1.7 mV more residual.
      - moderate
-     - None yet. No testbench steps the supply after the trim, so the case is open.
-     - not covered (trim_supply_drift on signoff/pending)
+     - benches/trim_drift.sp trims at 1.2 V, steps the supply to 1.08 and 1.32 V with the code held and prints the largest threshold move at the end codes. With the mixed trim reference the step changes by at most 6.6% over that move, against 13% with the resistor alone, and the threshold moves by up to 2.0, 3.0 and 4.0 mV at tt, ss_cold and ff_hot. A supply-independent gate spread for the copy is not built.
+     - trim_drift in make crossings (own row, at most 5 mV), trim_supply_drift on signoff/pending
    * - X3
      - At ss, 1.08 V, -20 C with fast passives the trim left 2.75 mV of offset in one of two samples, although the step there is 3.65 mV and the residual should stay under half a step.
      - serious
-     - None yet. The latch threshold moving between calibration and release, seen once before with clkgen at ss_cold, is the first suspect.
+     - The latch's kickback flowed through the single switch on each slicer input, whose on-resistance mismatch calibration through the cal switches cannot see. Three switches in parallel at every position cut the threshold move on a slicer-only deck from 1.20 to 0.0002 mV.
      - make crossings (doc/crossings.md), crossing_trim on signoff/pending
    * - X4
      - Over 10 samples the trim step reaches 4.0004 mV at ss, 1.08 V, 85 C and falls to 2.57 mV at ff, 1.32 V, -20 C. The resistor trim current centres the sign-off corners but spreads 1.56 times over the crossings, against the window's 1.54.
      - moderate
-     - None yet.
+     - The latch pair's gm falls by 30% from -20 to 85 C while the resistor current stays within 2%. About 40% of the trim current now comes from a copy of the latch pair with its gates spread by vdd/12 around vdd/2, and the step reads 2.79 to 3.72 mV over 10 samples at every sign-off corner and crossing.
      - make crossings (doc/crossings.md), crossing_trim_step on signoff/pending
    * - X5
      - With xtrtol=7 set through the configuration's init commands, the whole-macro reject testbench stopped with 'timestep too small' at two crossings, at the edge where clkgen's gap delay releases the next early phase. With plain resistors in place of clkgen's four rppd delay resistors it ran through. A later run with xtrtol=7 set in .spiceinit ran both crossings to their end with the rppd resistors too, so the cause of the stops is not established.
