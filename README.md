@@ -17,7 +17,7 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
  bias ──► OTA currents, trim current      vref ──► vcmo (vdd/2), vcmi (vdd/4)
 ```
 
-The OTA currents are copies of a constant-gm beta multiplier. The trim current is a resistor current, (vdd - Vgs)/R into the DAC's diode, because it then follows the gm of the latch input pair over corners and the trim step stays in its window.
+The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs (A, D and F) the common-mode loop trims part of the input pair's tail, and fixed tops from the bias set the branch current. The trim current is about 60% a resistor current, (vdd - Vgs)/R, and 40% the current difference of a small copy of the latch input pair with its gates spread by vdd/12, so that it follows the latch pair's gm over process and temperature and the trim step stays in its window at every corner and crossing.
 ```
 
 ## Results
