@@ -138,22 +138,16 @@ def test_drift_bad_input_fails(tmp_path, case):
     assert one(figures, "step_drift_pct") is None, log
 
 
-@pytest.mark.parametrize("ramp", [name for name, _, _ in RAMPS])
-def test_drift_threshold_outside_ramp_fails(tmp_path, ramp):
-    print(f"trim drift: no decision change on ramp {ramp} must fail")
-    thresholds = CASES["worst at the drop"]
-    start = dict((name, begin) for name, begin, _ in RAMPS)[ramp]
-    # The decision changes only after the ramp has ended
-    figures, log = run_ngspice(tmp_path, drift_deck(drift_signal(thresholds, {ramp: start + TSWEEP + 0.1e-6})))
-    assert one(figures, "drift_mv") is None, log
-    assert one(figures, "step_drift_pct") is None, log
+# The decision changes only after the ramp has ended, or has already changed at its start
+MISPLACED = {"after the ramp": TSWEEP + 0.1e-6, "at the ramp start": 5e-9}
 
 
+@pytest.mark.parametrize("where", list(MISPLACED))
 @pytest.mark.parametrize("ramp", [name for name, _, _ in RAMPS])
-def test_drift_threshold_at_ramp_start_fails(tmp_path, ramp):
-    print(f"trim drift: decision already changed at the start of ramp {ramp} must fail")
+def test_drift_threshold_off_ramp_fails(tmp_path, ramp, where):
+    print(f"trim drift: decision change {where} on ramp {ramp} must fail")
     thresholds = CASES["worst at the drop"]
     start = dict((name, begin) for name, begin, _ in RAMPS)[ramp]
-    figures, log = run_ngspice(tmp_path, drift_deck(drift_signal(thresholds, {ramp: start + 5e-9})))
+    figures, log = run_ngspice(tmp_path, drift_deck(drift_signal(thresholds, {ramp: start + MISPLACED[where]})))
     assert one(figures, "drift_mv") is None, log
     assert one(figures, "step_drift_pct") is None, log
