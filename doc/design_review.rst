@@ -90,7 +90,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - V5
      - The trim testbench made pc and p2 from a pair of kit cells instead of clkgen, 3 of 10 ss_cold samples stopped during the supply ramp, the step left the 2.6 to 4.0 mV window (2.41 mV at ss_cold, 4.0006 mV at ff_hot), and its .meas formulas had no known-answer test.
      - serious
-     - The step-and-range characterisation is a testbench of its own (trim_step) with a row that holds the step window, and the measurements are include files with known-answer tests. Every generator that drives a kit buffer is a Norton source, which cured the remaining stops. With clkgen a sample took 7 to 11 minutes, and 3.9 minutes with a lumped switch load, so the trim testbench keeps its kit-cell clock pair (open). The step window holds at every sign-off corner since the trim current became a resistor current (T1).
+     - The step-and-range characterisation is a testbench of its own (trim_step) with a row that holds the step window, and the measurements are include files with known-answer tests. Every generator that drives a kit buffer is a Norton source, which cured the remaining stops. The trim shares one include between two testbenches: benches/trim.sp in CI with a kit-cell clock pair, and benches/trim_clkgen.sp on clkgen with the macro's clock loads, which takes 8 to 11 minutes a sample and runs outside CI (trim_clkgen on signoff/pending). The step window holds at every corner and crossing with the mixed trim reference (T1, X4).
      - trim (slicer_offset, trim_clocks) and trim_step over 10 samples at every corner, tests/test_bench_meas.py
    * - V6
      - The stab command found no operating point for E frozen in p1 at ss_cold, and no booster loop's margin was shown (one earlier booster peaked at 250 MHz with 17 degrees).

@@ -22,32 +22,36 @@ The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 9d8e6de (`bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits change documents, the open items of signoff/pending, the crossings page and the measurement tests' shared ngspice runner. The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The whole run took 34.4 minutes on this project's 8-core machine, with three low-priority reject runs beside it for part of the time. Its core-minutes were not summed; the run of f6e64d6, with the same whole-macro testbenches, took 170. The time column comes from separate `signoff sim` runs of each testbench at the corner named, on the same machine with other runs beside it.
+Every figure below comes from the sign-off run of commit cecbc49 (`bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). The one later commit merges two measurement tests into one, and `make test` passed on it. The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The run took 31.8 minutes on this project's 8-core machine with nothing else running, and 188 core-minutes (user and system time of every process, from `/usr/bin/time`), against a budget of 150 (ci_budget on signoff/pending). The time column comes from separate runs on the same machine with other runs beside it: `make crossings` at the crossings for every testbench but the chain, and a `signoff sim` run of the chain at tt at 2cb5fd6.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench, time of one run |
 |---|---|---|---|---|---|
-| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, 31.1 min at ff_hot |
-| function, wake period | 2.45 to 2.55 us | 2.50 us | 2.50 us | 2.50 us | chain, 32.6 min at ss_cold |
-| gain400, distance from the z-domain gain | at most 0.5 dB | 0.024 dB | 0.026 dB | 0.062 dB | chain |
-| power | at most 2 mW | 1.72 mW | | | chain |
-| rejection1m | at least 30 dB | 76.2 dB | 70.6 dB | 71.5 dB | reject, 8.6 min at tt |
-| settle, worst integrator | at most 100 ns | 72.5 ns | 83.5 ns | 60.8 ns | settle, 1.0 to 1.3 min a corner |
-| pm_dm, worst integrator and phase | at least 60 deg | 68.8 deg | 68.0 deg | 69.3 deg | stab, 2.9 to 3.8 min a corner |
-| pm_cm, worst integrator and phase | at least 45 deg | 86.2 deg | 85.0 deg | 86.3 deg | stab |
-| pm_boost, worst booster loop (own row) | at least 60 deg | 67.1 deg | 69.5 deg | 64.4 deg | stab |
-| startup_time | at most 20 us | 0.029 us | 0.028 us | 0.023 us | startup, 0.2 min |
+| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, about 31 min at tt |
+| function, wake period | 2.45 to 2.55 us | 2.50 us | 2.50 us | 2.50 us | chain |
+| gain400, distance from the z-domain gain | at most 0.5 dB | 0.005 dB | 0.006 dB | 0.044 dB | chain |
+| power | at most 2 mW | 1.75 mW | | | chain |
+| rejection1m | at least 30 dB | 71.4 dB | 68.7 dB | 70.5 dB | reject, 8.3 to 9.5 min a corner |
+| settle, worst integrator | at most 100 ns | 69.1 ns | 87.0 ns | 56.2 ns | settle, 1.2 to 1.6 min a corner |
+| pm_dm, worst integrator and phase | at least 60 deg | 66.2 deg | 68.1 deg | 63.9 deg | stab, 3.9 to 8.1 min a corner |
+| pm_cm, worst integrator and phase | at least 45 deg | 86.2 deg | 84.9 deg | 86.3 deg | stab |
+| pm_boost, worst booster loop (own row) | at least 60 deg | 65.2 deg | 68.2 deg | 61.9 deg | stab |
+| startup_time | at most 20 us | 0.026 us | 0.026 us | 0.024 us | startup, 0.2 min |
 | startup_alive | at least 2 uA | 5.04 uA | 3.29 uA | 7.60 uA | startup |
-| slicer_offset, 10 mismatch samples | at most 2.5 mV | 1.75 mV | 2.25 mV | 1.75 mV | trim, 0.9 min a sample at ss_cold |
-| slicer_offset_pre (printed, reads 1.97 or 2.03 mV for any offset under 4 mV) | none | 1.98 to 10.0 mV | 1.97 to 6.03 mV | 1.99 to 10.0 mV | trim |
+| slicer_offset, 10 mismatch samples | at most 2.5 mV | 0.25 to 1.25 mV | 0.25 to 1.25 mV | 0.25 to 1.75 mV | trim, 1.2 to 1.5 min a sample |
+| slicer_offset_pre (printed) | none | 2.50 to 8.02 mV | 0.004 to 4.86 mV | 2.50 to 11.99 mV | trim |
 | trim_clocks | at most 40 | 25.5 | 25.5 | 25.5 | trim |
-| trim_step, 10 mismatch samples (own row) | 2.6 to 4.0 mV | 2.92 to 3.08 mV | 2.95 to 3.14 mV | 3.52 to 3.71 mV | trim_step, 0.3 min a sample |
+| trim_step, 10 mismatch samples (own row) | 2.6 to 4.0 mV | 2.95 to 3.21 mV | 3.05 to 3.30 mV | 3.43 to 3.65 mV | trim_step, 0.45 min a sample |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus), under 0.1 min |
 
-The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. Both planted faults of the macro (the cut start-up device and the reversed trim bit order) are caught. The strong OTA keeps 74.5 dB of DC gain at ff_hot in this run, and at ff, 1.08 V, 85 C the OTAs keep 70.5 to 71.4 dB in make crossings (stab, printed beside the margins).
+The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. Both planted faults of the macro (the cut start-up device and the reversed trim bit order) are caught. The strong OTA keeps 74.8 dB of DC gain at ff_hot in this run, and at ff, 1.08 V, 85 C the OTAs keep 70.5 to 72.7 dB in make crossings (stab, printed beside the margins).
+
+The trim testbench in CI makes the slicer clock and the controller clock from a kit-cell pair. The same trim on clkgen and the macro's clock loads (benches/trim_clkgen.sp) takes 8 to 11 minutes a sample, so it runs outside CI. On clkgen, two samples at tt (a `signoff sim` run at 7bb4dba) read 1.23 and 1.27 mV after trim in 25.5 clocks. Twelve more samples, at tt, ss_cold, ff_hot and ss, 1.08 V, -20 C with fast passives, ran on a clkgen variant with NOR4 and NAND4 delay stages that was not taken, and read 0.23 to 1.76 mV. The other samples of the 30 that the row asks for have not been run on clkgen.
+
+In clocked operation the CMFB holds each output common mode a few tens of mV above vcmo (36 mV at F's output at tt in the chain run of 2cb5fd6). The testbenches preset each CMFB control node at the level that a resting copy of its OTA settles to, so a frozen-clock settling run starts at its operating point.
 
 The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 70 to 76 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. Because G holds only 2 units, its kT/C noise is higher than with the plan's 3 units, so the noise stretch row is expected to be missed. These figures are printed by shimmer/ratio_search.py in the same run.
 
-The crossings of the supply, temperature and passive ranges are in doc/crossings.md, from `make crossings` at commit 46bc030, which has the same circuit. Every testbench, the whole-macro reject among them, ran to its end at every crossing. Six results miss there. The settle testbench reads 263.6 ns at ff, 1.08 V, 85 C, mostly because its CMFB preset depends on vdd alone and lies 54 mV low there (78.2 ns with the right preset), and 100.5 ns at ss, 1.08 V, 85 C. F keeps 59.5 degrees of differential margin at ff, 1.32 V, -20 C. The trim left 2.75 mV in one of two samples at ss, 1.08 V, -20 C with fast passives, and the trim step reaches 4.0004 mV at ss, 1.08 V, 85 C and 2.57 mV at ff, 1.32 V, -20 C. These and every other open item are listed with their reasons in signoff/pending, which CI prints.
+The crossings of the supply, temperature and passive ranges are in doc/crossings.md, written by `make crossings` (tools/crossings.py) from runs of the same circuit: settle, trim and reject at 7bb4dba, and stab, startup, clkgen, trim_step and trim_drift at faa9d10, whose testbenches and blocks for those runs are the same. Every testbench ran to its end at every crossing and every row is met there. The worst figures are 82.3 ns of settling at ss, 1.08 V, 85 C, 66.1 degrees of differential margin at ff, 1.32 V, -20 C, 1.75 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples and 65.7 dB of rejection at ss, 1.08 V, -20 C with fast passives. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
 
 ![z-domain response of the chosen set](doc/response.png)
 
