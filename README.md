@@ -22,7 +22,7 @@ The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs
 
 ## Results
 
-Every figure below comes from the sign-off run of commit cecbc49 (`bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). The one later commit merges two measurement tests into one, and `make test` passed on it. The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The run took 31.8 minutes on this project's 8-core machine with nothing else running, and 188 core-minutes (user and system time of every process, from `/usr/bin/time`), against a budget of 150 (ci_budget on signoff/pending). The time column comes from separate runs on the same machine with other runs beside it: `make crossings` at the crossings for every testbench but the chain, and a `signoff sim` run of the chain at tt at 2cb5fd6.
+Every figure below comes from the sign-off run of commit cecbc49 (`bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits merge two measurement tests into one and change documents, and pytest over tests/ passed on them (220 passed, 1 listed miss). The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The run took 31.8 minutes on this project's 8-core machine with nothing else running, and 188 core-minutes (user and system time of every process, from `/usr/bin/time`), against a budget of 150 (ci_budget on signoff/pending). The time column comes from separate runs on the same machine with other runs beside it: `make crossings` at the crossings for every testbench but the chain, and a `signoff sim` run of the chain at tt at 2cb5fd6.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench, time of one run |
 |---|---|---|---|---|---|
