@@ -154,6 +154,22 @@ def state_index(node):
     return (int(match.group(1)) - 1, match.group(2)) if match else None
 
 
+def ladder_ratios(capacitor):
+    """Ladder ratios from the capacitance of each named capacitor, both halves added.
+
+    The direct A1 branch and the mean of the two ping-pong branches each give
+    half of A1 (1 + z^-1).
+    """
+    ratios = {}
+    for key in ladder.IDEAL_RATIOS:
+        if key == "a1":
+            delayed = (capacitor["a1x"] + capacitor["a1y"]) / 2
+            ratios[key] = (capacitor["a1d"] + delayed) / 2 / capacitor["a"]
+        else:
+            ratios[key] = capacitor[key] / capacitor[key[0]]
+    return ratios
+
+
 def array_response(elements, connection):
     """Ratios, unswitched couplings and leftover coupling of an array netlist.
 
@@ -184,13 +200,7 @@ def array_response(elements, connection):
     if missing:
         raise ValueError(f"no capacitance for {', '.join(sorted(missing))}")
 
-    ratios = {}
-    for key in ladder.IDEAL_RATIOS:
-        if key == "a1":
-            delayed = (capacitor["a1x"] + capacitor["a1y"]) / 2
-            ratios[key] = (capacitor["a1d"] + delayed) / 2 / capacitor["a"]
-        else:
-            ratios[key] = capacitor[key] / capacitor[key[0]]
+    ratios = ladder_ratios(capacitor)
 
     # Fold couplings from summing nodes to states into the ladder
     unswitched = np.zeros((6, 6))

@@ -44,14 +44,16 @@ def passband_grid(points=201):
     return np.linspace(PASSBAND_HZ[0], PASSBAND_HZ[1], points)
 
 
-def states(ratios, freqs, input_delay=1.0, unswitched=None):
-    """Complex gain from vin to each state x1..x6, with the states on the last axis.
+def system(ratios, freqs, input_delay=1.0, unswitched=None):
+    """The ladder's equations as a matrix, a drive vector and the integrator term 1 - z^-1.
 
-    Each ratio may be a number or an array of candidate sets, which then come
-    first in the result's shape. The A1 input is A1 (1 + z^-input_delay): one
-    sampling instant gives the intended 1.0, two branches on opposite phases 0.5.
-    unswitched, a 6 x 6 array, adds a capacitor from the summing node of
-    integrator i to state j, over the integrator's own capacitor, as A4 does.
+    Row k is integrator k multiplied out by (1 - z^-1), with the states x1..x6
+    on the last axis, so that matrix @ x = drive * vin. Each ratio may be a
+    number or an array of candidate sets, which then come first in the shape.
+    The A1 input is A1 (1 + z^-input_delay): one sampling instant gives the
+    intended 1.0, two branches on opposite phases 0.5. unswitched, a 6 x 6
+    array, adds a capacitor from the summing node of integrator i to state j,
+    over the integrator's own capacitor, as A4 does.
     """
     r = {k: np.asarray(v, dtype=float)[..., None] for k, v in ratios.items()}
     f = np.atleast_1d(np.asarray(freqs, dtype=float))
@@ -74,6 +76,12 @@ def states(ratios, freqs, input_delay=1.0, unswitched=None):
         matrix = matrix + np.asarray(unswitched, dtype=float) * integ[..., None, None]
     drive = np.zeros(shape + (6,), dtype=complex)
     drive[..., 0] = -r["a1"] * (1 + np.exp(-2j * np.pi * f * input_delay / CLOCK_HZ))
+    return matrix, drive, zero + integ
+
+
+def states(ratios, freqs, input_delay=1.0, unswitched=None):
+    """Complex gain from vin to each state x1..x6, with the states on the last axis."""
+    matrix, drive, _ = system(ratios, freqs, input_delay, unswitched)
     return np.linalg.solve(matrix, drive[..., None])[..., 0]
 
 

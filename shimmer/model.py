@@ -1,0 +1,426 @@
+"""Error and noise model of the filter."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import array_window, ladder, measure
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
+
+# Unit mismatch of the kit's cap_cmim: 1% over the square root of the area in um2
+UNIT_SIDE_UM = 7.0
+UNIT_SIGMA = 0.01 / UNIT_SIDE_UM
+
+# The plan gives each transfer 100 ns of the shortest (45% duty) phase to settle
+SETTLE_WINDOW_S = 100e-9
+
+GUARD_IN_USE_DB = 0.1
+SAMPLES = 400
+SEED = 20261225
+
+# Capacitors on each summing node in the transfer phase. The direct A1 branch
+# and one ping-pong A1 branch transfer together, so A1 counts twice.
+SWITCHED = {
+    "a": {"a1": 2, "a2": 1, "a3": 1},
+    "b": {"b1": 1, "b2": 1},
+    "d": {"d3": 1},
+    "e": {"e1": 1, "e2": 1, "e3": 1},
+    "f": {"f1": 1, "f2": 1},
+    "g": {"g1": 1, "g2": 1},
+}
+UNSWITCHED = {"a": ("a4",), "b": (), "d": ("d1", "d2"), "e": (), "f": ("f3",), "g": ()}
+INTEGRATORS = ladder.DENOMINATORS
+
+
+@dataclass
+class Blocks:
+    """Block parameters of one corner, each keyed by integrator (a, b, d, e, f, g).
+
+    gain_db is the OTA's open-loop DC gain, settle_error the share of a
+    transfer's step still missing at the end of the settling window, and
+    noise_v2 the OTA's differential output noise that the end of a transfer
+    samples onto the state. trim_step_v is the slicer's trim step.
+    """
+
+    gain_db: dict
+    settle_error: dict = field(default_factory=lambda: dict.fromkeys(INTEGRATORS, 0.0))
+    noise_v2: dict = field(default_factory=lambda: dict.fromkeys(INTEGRATORS, 0.0))
+    trim_step_v: float = 0.0
+    temp_c: float = 27.0
+
+    def __post_init__(self):
+        for name in ("gain_db", "settle_error", "noise_v2"):
+            values = getattr(self, name)
+            if sorted(values) != sorted(INTEGRATORS):
+                raise ValueError(f"{name} must name the integrators {', '.join(INTEGRATORS)}")
+            if any(np.isnan(v) or v == -np.inf for v in values.values()):
+                raise ValueError(f"{name} holds a value that is not a number")
+        if min(self.gain_db.values()) <= 0:
+            raise ValueError("an OTA gain is not above 0 dB")
+        if not all(np.isfinite(v) for v in [*self.settle_error.values(), *self.noise_v2.values()]):
+            raise ValueError("a settling error or noise variance is not finite")
+        if min(self.noise_v2.values()) < 0 or self.trim_step_v < 0:
+            raise ValueError("a noise variance or trim step is negative")
+
+
+def ideal_blocks():
+    """Infinite gain, full settling and no OTA noise."""
+    return Blocks(gain_db=dict.fromkeys(INTEGRATORS, np.inf))
+
+
+# Finite gain and incomplete settling in the ladder's equations
+
+def summing_load(ratios, unswitched=None):
+    """Per integrator: the unswitched and the switched capacitance on its summing node, over its own."""
+    loads = {}
+    for k, name in enumerate(INTEGRATORS):
+        held = sum(ratios[key] for key in UNSWITCHED[name])
+        if unswitched is not None:
+            held = held + np.sum(np.abs(np.asarray(unswitched)[k]))
+        switched = sum(count * ratios[key] for key, count in SWITCHED[name].items())
+        loads[name] = (held, switched)
+    return loads
+
+
+def system(ratios, freqs, blocks, unswitched=None):
+    """The ladder's matrix and drive with each integrator's finite gain and incomplete settling.
+
+    With gain A the summing node sits at -x/A at the end of a transfer, so
+    charge conservation turns 1 - z^-1 on the diagonal into
+        (1 + (1 + Ru + Rs)/A) - (1 + (1 + Ru)/A) z^-1,
+    where Ru is the unswitched and Rs the switched capacitance on the node over
+    the integrator's own. A transfer that stops a share e short of its final
+    value moves the state by (1 - e) of its full step, which scales every term
+    of the row but the state's own 1 - z^-1 by (1 - e).
+    """
+    matrix, drive, integ = ladder.system(ratios, freqs, unswitched=unswitched)
+    loads = summing_load(ratios, unswitched)
+    for k, name in enumerate(INTEGRATORS):
+        inverse_gain = 10 ** (-blocks.gain_db[name] / 20)
+        held, switched = loads[name]
+        matrix[..., k, k] += inverse_gain * ((1 + held) * integ + switched)
+        error = blocks.settle_error[name]
+        matrix[..., k, :] *= 1 - error
+        matrix[..., k, k] += error * integ
+        drive[..., k] *= 1 - error
+    return matrix, drive
+
+
+def response(ratios, freqs, blocks, unswitched=None):
+    """Complex gain from vin to x5."""
+    matrix, drive = system(ratios, freqs, blocks, unswitched)
+    return np.linalg.solve(matrix, drive[..., None])[..., 4, 0]
+
+
+def response_db(ratios, freqs, blocks, unswitched=None):
+    return 20 * np.log10(np.abs(response(ratios, freqs, blocks, unswitched)))
+
+
+def figures(ratios, blocks, unswitched=None, integer_ratios=None, guard=0.0):
+    """Window margin, stopband and passband deviation of one response.
+
+    The window is read against the peak passband gain of the ideal ratios, as
+    the ratio search reads it. dev_db is the largest passband distance from
+    the response of integer_ratios with ideal blocks.
+    """
+    grid = ladder.passband_grid(401)
+    band = response_db(ratios, grid, blocks, unswitched) - ladder.ideal_reference_db()
+    low, high = ladder.WINDOW_DB[0] + guard, ladder.WINDOW_DB[1] - guard
+    center, stop_low, stop_high = response_db(ratios, [ladder.CENTER_HZ, *ladder.STOP_HZ], blocks, unswitched)
+    result = {
+        "window_margin_db": float(min(high - band.max(), band.min() - low)),
+        "stop_100k_db": float(center - stop_low),
+        "stop_1m_db": float(center - stop_high),
+        "gain400_db": float(center),
+    }
+    result["stop_db"] = min(result["stop_100k_db"], result["stop_1m_db"])
+    if integer_ratios is not None:
+        integer = ladder.response_db(integer_ratios, grid)
+        result["dev_db"] = float(np.max(np.abs(band + ladder.ideal_reference_db() - integer)))
+    return result
+
+
+# Unit mismatch
+
+def perturbed(capacitor, counts, rng):
+    """Capacitances with every unit of both halves drawn on its own, as relative factors of the mean."""
+    drawn = {}
+    for name, value in capacitor.items():
+        units = 2 * counts[name]
+        drawn[name] = value * float(np.mean(1 + UNIT_SIGMA * rng.standard_normal(units)))
+    return drawn
+
+
+def monte_carlo(capacitor, counts, blocks, unswitched=None, samples=SAMPLES, seed=SEED):
+    """Window margin and stopband of each mismatch sample."""
+    rng = np.random.default_rng(seed)
+    margins, stops = np.empty(samples), np.empty(samples)
+    for k in range(samples):
+        ratios = array_window.ladder_ratios(perturbed(capacitor, counts, rng))
+        result = figures(ratios, blocks, unswitched)
+        margins[k], stops[k] = result["window_margin_db"], result["stop_db"]
+    return margins, stops
+
+
+# Noise
+
+def noise_transfer(ratios, freqs, blocks, unswitched=None):
+    """Gain from a charge step into each integrator's state (one column per integrator) to x5."""
+    matrix, _ = system(ratios, freqs, blocks, unswitched)
+    inverse = np.linalg.inv(matrix)
+    return inverse[..., 4, :]
+
+
+def state_noise_v2(capacitor, blocks, temp_c):
+    """Differential noise that each clock adds to each state: kT/C of its switched branches and its OTA.
+
+    A switched branch samples kT/C onto its capacitor in each phase, so it
+    moves 2 kT Ci of charge variance onto the integrator's capacitor C every
+    clock. The two halves are independent, which doubles the differential
+    variance. capacitor holds both halves, so each half is half of it.
+    """
+    thermal = BOLTZMANN * (temp_c + 273.15)
+    result = {}
+    for name in INTEGRATORS:
+        own = capacitor[name] / 2
+        branches = 0.0
+        for key, count in SWITCHED[name].items():
+            if key == "a1":
+                parts = [capacitor["a1d"] / 2, (capacitor["a1x"] + capacitor["a1y"]) / 4]
+            else:
+                parts = [capacitor[key] / 2] * count
+            branches += sum(2 * thermal * part for part in parts)
+        ktc = 2 * branches / own ** 2
+        result[name] = ktc + blocks.noise_v2[name]
+    return result
+
+
+def output_noise(ratios, capacitor, blocks, unswitched=None, band=ladder.PASSBAND_HZ):
+    """Differential rms noise at x5 over the band, from white per-clock noise on every state.
+
+    A sequence of independent samples of variance s2 has a one-sided density of
+    2 s2 / fs from 0 to fs/2.
+    """
+    freqs = np.linspace(band[0], band[1], 801)
+    transfer = noise_transfer(ratios, freqs, blocks, unswitched)
+    sources = state_noise_v2(capacitor, blocks, blocks.temp_c)
+    density = sum(np.abs(transfer[:, k]) ** 2 * 2 * sources[name] / ladder.CLOCK_HZ
+                  for k, name in enumerate(INTEGRATORS))
+    return float(np.sqrt(np.trapezoid(density, freqs)))
+
+
+# Block runs
+
+def expand_deck(path, root=ROOT, seen=None):
+    """A deck's text with every include inlined and $ROOT replaced, for a run outside signoff."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    seen.add(path)
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = Path(words[1]) if Path(words[1]).is_absolute() else path.parent / words[1]
+            if not target.is_file():
+                raise MeasureError(f"{path} includes {target}, which is missing")
+            lines.append(f"* {line}")
+            lines.extend(expand_deck(target, root, seen).splitlines())
+        else:
+            lines.append(line)
+    seen.discard(path)
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(name, header, netlist, changes=()):
+    """The text of a bench deck with the corner's header and the cells of the run in front of it."""
+    body = expand_deck(ROOT / "benches" / f"{name}.sp").splitlines()
+    for old, new in changes:
+        hits = [k for k, line in enumerate(body) if line.strip() == old]
+        if len(hits) != 1:
+            raise MeasureError(f"{name}.sp has {len(hits)} lines '{old}', one expected")
+        body[hits[0]] = new
+    head = [body[0], f".include {header}", f".include {netlist}", ".control", "set num_threads=1", ".endc"]
+    return "\n".join(head + body[1:]) + "\n"
+
+
+FAILURE_SIGNS = ("Error", "solution failed", "operating point failed", "timestep too small", "aborted")
+
+
+def run_deck(folder, name, text):
+    """Run one deck in its own folder and return its log; any ngspice failure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    print(f"model: running {name} in {folder}", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [sign for sign in FAILURE_SIGNS if sign in log]
+    if done.returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {folder / name}.sp ({', '.join(failed) or 'exit status'})")
+    return log
+
+
+def settle_errors(time, waves, vdd, window=SETTLE_WINDOW_S):
+    """Share of each integrator's step still missing when the settling window closes.
+
+    Positive where the output is still short of its final value, negative where
+    it has overshot. The final value is read just before the held phase ends.
+    """
+    hold_one = measure.phase_window(time, waves["p1"], vdd)
+    hold_two = measure.phase_window(time, waves["p2"], vdd, after=hold_one[1])
+    errors = {}
+    for name, state in measure.SETTLE_STATES.items():
+        start, end = hold_two if name in "adf" else hold_one
+        if start + window >= end - 5e-9:
+            raise MeasureError(f"the held phase of {name} is shorter than the settling window")
+        output = waves[state + "p"] - waves[state + "n"]
+        before, final = np.interp([start, end - 5e-9], time, output)
+        at_window = float(np.interp(start + window, time, output))
+        if abs(final - before) < 1e-3:
+            raise MeasureError(f"the step of {name} is only {(final - before) * 1e3:.3f} mV")
+        errors[name] = float((final - at_window) / (final - before))
+    return errors
+
+
+def run_settle(header, netlist, folder, vdd):
+    """The coupled settling of every integrator from the settle testbench at this corner."""
+    run_deck(folder, "settle", bench_deck("settle", header, netlist))
+    names = [f"x{k}{h}" for k in range(1, 7) for h in "pn"] + ["p1", "p2"]
+    time, waves = measure.read_wrdata(Path(folder) / "settle.dat", names)
+    return settle_errors(time, waves, vdd)
+
+
+TRIM_FIGURE = re.compile(r"^\s*trim_step_mv\s*=\s*(\S+)", re.M)
+
+
+def run_trim_step(header, netlist, folder):
+    """The slicer's trim step at this corner without mismatch, in volts."""
+    deck = bench_deck("trim_step", header, netlist, changes=[(".param mc_mm_switch=1", ".param mc_mm_switch=0")])
+    log = run_deck(folder, "trim_step", deck)
+    found = TRIM_FIGURE.findall(log)
+    if len(found) != 1:
+        raise MeasureError(f"the trim step run printed trim_step_mv {len(found)} times")
+    try:
+        step = float(found[0]) * 1e-3
+    except ValueError:
+        raise MeasureError(f"unreadable trim step {found[0]!r}") from None
+    if not 0 < step < 0.1:
+        raise MeasureError(f"trim step of {step * 1e3:g} mV")
+    return step
+
+
+def run_blocks(header, netlist, folder, vdd, temp_c):
+    """Every block parameter of the model at the corner that the header loads."""
+    from . import ota_blocks
+
+    folder = Path(folder)
+    gains = ota_blocks.dc_gain(header, netlist, folder / "gain", vdd)
+    noise = ota_blocks.noise(header, netlist, folder / "noise", vdd)
+    return Blocks(
+        gain_db={name: float(gains[name]) for name in INTEGRATORS},
+        settle_error=run_settle(header, netlist, folder / "settle", vdd),
+        noise_v2={name: float(noise[name]["output_v2"]) for name in INTEGRATORS},
+        trim_step_v=run_trim_step(header, netlist, folder / "trim_step"),
+        temp_c=temp_c,
+    )
+
+
+def extracted_array(netlist, header):
+    """Capacitances, unswitched couplings and unit counts of the array in the run's netlist."""
+    density = array_window.mim_area_density(header)
+    ports, elements = array_window.parse_netlist(Path(netlist).read_text(), area_density=density)
+    nodes = array_window.filter_connections()
+    if len(nodes) != len(ports):
+        raise MeasureError(f"the array has {len(ports)} ports and its instance {len(nodes)} nodes")
+    _, unswitched, _, capacitor = array_window.array_response(elements, dict(zip(ports, nodes)))
+    counts = measure.array_counts(netlist)
+    return capacitor, unswitched, counts
+
+
+# The model of one corner
+
+def evaluate(capacitor, unswitched, counts, blocks, samples=SAMPLES, seed=SEED):
+    """Every figure of the model from extracted capacitances and block parameters."""
+    ratios = array_window.ladder_ratios(capacitor)
+    integer = ladder.ratios_of(counts)
+    nominal = figures(ratios, blocks, unswitched, integer_ratios=integer)
+    ideal = figures(ratios, ideal_blocks(), unswitched)
+    margins, stops = monte_carlo(capacitor, counts, blocks, unswitched, samples, seed)
+    spread = float(np.std(margins))
+    result = dict(nominal)
+    result.update({
+        "noise_uv": output_noise(ratios, capacitor, blocks, unswitched) * 1e6,
+        "gain_cost_db": ideal["window_margin_db"] - nominal["window_margin_db"],
+        "mismatch_sigma_db": spread,
+        "yield_window": float(np.mean(margins >= 0)),
+        "yield_stop": float(np.mean(stops >= ladder.STOP_BAR_DB)),
+        "yield_both": float(np.mean((margins >= 0) & (stops >= ladder.STOP_BAR_DB))),
+        "margin_3sigma_db": float(np.mean(margins) - 3 * spread),
+        "residual_offset_mv": blocks.trim_step_v / 2 * 1e3,
+        "residual_offset_rms_mv": blocks.trim_step_v / np.sqrt(12) * 1e3,
+    })
+    result["guard_needed_db"] = max(result["gain_cost_db"], 0.0) + 3 * spread
+    return result
+
+
+def report(result, blocks, samples=SAMPLES):
+    """Print the model's figures under signoff's names, each saying that it comes from the model."""
+    for name in INTEGRATORS:
+        print(f"model: {name.upper()}: OTA gain {blocks.gain_db[name]:.1f} dB, settling error "
+              f"{blocks.settle_error[name]:.2e} at {SETTLE_WINDOW_S * 1e9:.0f} ns, "
+              f"OTA sampled noise {np.sqrt(blocks.noise_v2[name]) * 1e6:.1f} uV rms")
+    print(f"model: 400 kHz gain {result['gain400_db']:.4f} dB, stopband {result['stop_100k_db']:.2f} dB at 100 kHz "
+          f"and {result['stop_1m_db']:.2f} dB at 1 MHz")
+    print(f"model: {samples} unit-mismatch samples: window yield {result['yield_window']:.3f}, stopband yield "
+          f"{result['yield_stop']:.3f}, both {result['yield_both']:.3f}, margin sigma {result['mismatch_sigma_db']:.4f} dB")
+    print(f"model: guard needed {result['guard_needed_db']:.4f} dB (gain and settling {result['gain_cost_db']:.4f} dB "
+          f"plus three sigma of mismatch) against {GUARD_IN_USE_DB} dB in use")
+    print(f"model: slicer residual after trim within +-{result['residual_offset_mv']:.2f} mV "
+          f"({result['residual_offset_rms_mv']:.2f} mV rms, uniform over half a step)")
+    print("model: noise_uv is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis")
+    for name in ("window_margin_db", "stop_db", "dev_db", "noise_uv", "guard_needed_db", "margin_3sigma_db",
+                 "yield_both", "residual_offset_mv"):
+        print(f"{name} = {result[name]:.6g}")
+
+
+def environment():
+    """The run's header, netlist, folder, supply and temperature from signoff."""
+    values = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
+    missing = [f"SIGNOFF_{key}" for key, value in values.items() if not value]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    try:
+        vdd, temp = float(values["VDD"]), float(values["TEMP"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number ({values['VDD']}, {values['TEMP']})") from None
+    return values["HEADER"], values["NETLIST"], Path(values["DIR"]), vdd, temp
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="unit-mismatch samples")
+    args = parser.parse_args(argv)
+    try:
+        header, netlist, folder, vdd, temp = environment()
+        capacitor, unswitched, counts = extracted_array(netlist, header)
+        blocks = run_blocks(header, netlist, folder, vdd, temp)
+        result = evaluate(capacitor, unswitched, counts, blocks, samples=args.samples)
+    except (MeasureError, OSError, ValueError) as error:
+        raise SystemExit(f"model: {error}")
+    report(result, blocks, args.samples)
+
+
+if __name__ == "__main__":
+    main()
