@@ -22,6 +22,8 @@ NOISE_BAND = (1e3, 10e9)
 DENSITY_HZ = 1e6
 # The first decade of the gain sweep must stay this flat to count as DC
 FLAT_DB = 0.05
+# Gmin stepping in the p1 decks warns of a singular matrix at b2bp on its way
+# and then converges, so that warning is not counted as a failure.
 FAILURE_SIGNS = ("Error", "error:", "solution failed", "operating point failed", "Timestep too small")
 
 
@@ -116,7 +118,7 @@ def deck(header, netlist, name, vdd, analysis, root=ROOT):
         "* other integrators as switches and capacitors only",
         *(passive_integrator(other, root).rstrip() for other in PHASES if other != name),
         "",
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {vdd:.6g}",
         "xbias vdd 0 ib_a ib_b ib_d ib_e ib_f ib_g ib_trim bias",
         "xref vdd 0 vcmo vcmi vref",
         "",
@@ -124,12 +126,12 @@ def deck(header, netlist, name, vdd, analysis, root=ROOT):
         *(f"xload{other} ib_{other} ib_{other} 0 0 sg13_lv_nmos w=2u l=1u ng=1" for other in PHASES if other != name),
         "",
         "* detector at rest",
-        "vsp sp 0 {vdd/2}", "rsp sp vinp 20k", "csp vinp 0 1p",
-        "vsn sn 0 {vdd/2}", "rsn sn vinn 20k", "csn vinn 0 1p",
+        f"vsp sp 0 {vdd / 2:.6g}", "rsp sp vinp 20k", "csp vinp 0 1p",
+        f"vsn sn 0 {vdd / 2:.6g}", "rsn sn vinn 20k", "csn vinn 0 1p",
         "",
         "* filter frozen in the transfer phase, and the slicer on x5",
         "xfilt " + " ".join(port_nets(name, root)) + " filter",
-        "vcal cal 0 0", "vcalb cal_b 0 {vdd}", "vt t0 0 0",
+        "vcal cal 0 0", f"vcalb cal_b 0 {vdd:.6g}", "vt t0 0 0",
         f"xsl vdd 0 {slicer_in[0]} {slicer_in[1]} vcmo {pc} cal cal_b ib_trim t0 t0 t0 t0 t0 t0 dec slicer",
         "",
         "* The summing and CMFB control nodes touch only capacitors and gates, so",

@@ -70,8 +70,9 @@ def test_integrator_without_ota_fails(tmp_path):
 
 def test_deck_names_every_part():
     print("deck of F: probe, servo without noise, slicer on x5")
-    text = ota_blocks.deck("/h.spice", "/n.spice", "f", 1.2, ["ac dec 10 1 1k"])
+    text = ota_blocks.deck("/h.spice", "/n.spice", "f", 1.08, ["ac dec 10 1 1k"])
     assert ".include /h.spice" in text and ".include /n.spice" in text
+    assert "vdd vdd 0 1.08\n" in text and "vsp sp 0 0.54\n" in text
     assert "rservop sfp servop 10meg noisy=0" in text
     assert "xsl vdd 0 x5p x5n vcmo 0 " in text
     assert text.count("noisy=0") == 3 + 8
