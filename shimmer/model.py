@@ -1,6 +1,7 @@
 """Error and noise model of the filter."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -180,15 +181,19 @@ def noise_transfer(ratios, freqs, blocks, unswitched=None):
     return inverse[..., 4, :]
 
 
-def state_noise_v2(capacitor, blocks, temp_c):
-    """Differential noise that each clock adds to each state: kT/C of its switched branches and its OTA.
+def state_noise_v2(ratios, capacitor, blocks, temp_c, unswitched=None):
+    """Differential noise that each clock leaves in each state: kT/C of its sampling phase and its OTA.
 
-    A switched branch samples kT/C onto its capacitor in each phase, so it
-    moves 2 kT Ci of charge variance onto the integrator's capacitor C every
-    clock. The two halves are independent, which doubles the differential
-    variance. capacitor holds both halves, so each half is half of it.
+    A switched branch samples kT/C onto its capacitor Ci in the sampling phase
+    and hands that charge to the integrator's capacitor C. The transfer phase's
+    switch noise is part of the OTA run's .noise total. Of the OTA's output
+    noise in the transfer phase, only the charge that the switched branches
+    take away stays in the state, a share Rs / (1 + Ru + Rs) of it. The two
+    halves are independent, which doubles the differential variance.
+    capacitor holds both halves, so each half is half of it.
     """
     thermal = BOLTZMANN * (temp_c + 273.15)
+    loads = summing_load(ratios, unswitched)
     result = {}
     for name in INTEGRATORS:
         own = capacitor[name] / 2
@@ -198,9 +203,10 @@ def state_noise_v2(capacitor, blocks, temp_c):
                 parts = [capacitor["a1d"] / 2, (capacitor["a1x"] + capacitor["a1y"]) / 4]
             else:
                 parts = [capacitor[key] / 2] * count
-            branches += sum(2 * thermal * part for part in parts)
-        ktc = 2 * branches / own ** 2
-        result[name] = ktc + blocks.noise_v2[name]
+            branches += sum(thermal * part for part in parts)
+        held, switched = loads[name]
+        stored = switched / (1 + held + switched)
+        result[name] = 2 * branches / own ** 2 + stored ** 2 * blocks.noise_v2[name]
     return result
 
 
@@ -212,7 +218,7 @@ def output_noise(ratios, capacitor, blocks, unswitched=None, band=ladder.PASSBAN
     """
     freqs = np.linspace(band[0], band[1], 801)
     transfer = noise_transfer(ratios, freqs, blocks, unswitched)
-    sources = state_noise_v2(capacitor, blocks, blocks.temp_c)
+    sources = state_noise_v2(ratios, capacitor, blocks, blocks.temp_c, unswitched)
     density = sum(np.abs(transfer[:, k]) ** 2 * 2 * sources[name] / ladder.CLOCK_HZ
                   for k, name in enumerate(INTEGRATORS))
     return float(np.sqrt(np.trapezoid(density, freqs)))
@@ -420,6 +426,9 @@ def main(argv=None):
     except (MeasureError, OSError, ValueError) as error:
         raise SystemExit(f"model: {error}")
     report(result, blocks, args.samples)
+    record = {"blocks": blocks.__dict__, "capacitor": capacitor, "unswitched": np.asarray(unswitched).tolist(),
+              "counts": counts, "figures": result, "samples": args.samples, "seed": SEED}
+    (folder / "model.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
 
 
 if __name__ == "__main__":

@@ -176,15 +176,19 @@ def test_monte_carlo_repeats_with_its_seed():
     assert np.array_equal(first[0], second[0]) and np.std(first[0]) > 0
 
 
-def test_ktc_noise_of_a_delayed_integrator():
+def test_ktc_and_ota_noise_of_a_delayed_integrator():
     # both halves: B 1 pF, B1 and B2 0.2 pF each, so per half 0.5, 0.1 and 0.1 pF
-    capacitor = dict.fromkeys(["a", "a1d", "a1x", "a1y", "a2", "a3", "d", "d3", "e", "e1", "e2", "e3",
-                               "f", "f1", "f2", "g", "g1", "g2"], 1e-12)
+    capacitor = dict.fromkeys(["a", "a1d", "a1x", "a1y", "a2", "a3", "a4", "d", "d1", "d2", "d3", "e", "e1", "e2", "e3",
+                               "f", "f1", "f2", "f3", "g", "g1", "g2"], 1e-12)
     capacitor |= {"b": 1e-12, "b1": 0.2e-12, "b2": 0.2e-12}
+    ratios = array_window.ladder_ratios(capacitor)
     thermal = model.BOLTZMANN * 300.0
-    sources = model.state_noise_v2(capacitor, blocks_with(), temp_c=300.0 - 273.15)
-    expected = 2 * (2 * thermal * 0.1e-12 * 2) / 0.5e-12 ** 2
-    assert sources["b"] == pytest.approx(expected, rel=1e-12)
+    sources = model.state_noise_v2(ratios, capacitor, blocks_with(), temp_c=300.0 - 273.15)
+    assert sources["b"] == pytest.approx(2 * (thermal * 0.1e-12 * 2) / 0.5e-12 ** 2, rel=1e-12)
+    # B1 and B2 take 0.4 of the 1.4 pF on the summing node, so 0.4/1.4 of the OTA's output noise stays
+    noisy = model.state_noise_v2(ratios, capacitor, blocks_with(noise=dict.fromkeys(model.INTEGRATORS, 1e-8)),
+                                 temp_c=-273.15)
+    assert noisy["b"] == pytest.approx(1e-8 * (0.4 / 1.4) ** 2, rel=1e-12)
 
 
 def test_output_noise_scales_with_its_sources():
