@@ -22,6 +22,16 @@ module tb_trim_ctrl;
 
   always #125 clk = ~clk;
 
+  // Record inputs and outputs once a clock, at the falling edge, with +trace=FILE
+  integer trace_file = 0;
+  string trace_name;
+
+  initial if ($value$plusargs("trace=%s", trace_name)) trace_file = $fopen(trace_name, "w");
+
+  always @(negedge clk)
+    if (trace_file != 0)
+      $fwrite(trace_file, "%0d %b %b %b %b %b %b %b\n", $time, rst_n, dec, code, half, cal, ready, wake);
+
   integer failures = 0;
   integer x_after_reset = 0;
 
