@@ -4,8 +4,8 @@ set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
 cd "$root"
-: "${FLOW_HOME:?FLOW_HOME must name the flow's folder}"
-: "${PDK_ROOT:?PDK_ROOT must name the kit's folder}"
+: "${FLOW_HOME:?must point to the OpenROAD flow (flow/ of OpenROAD-flow-scripts)}"
+: "${PDK_ROOT:?must point to the folder that holds ihp-sg13g2}"
 
 work=build/flow
 config=tools/flow/config.mk
