@@ -19,7 +19,7 @@ CROSSINGS = {
 # Testbench and the sample count of its mismatch rows (None runs it without samples)
 # signoff takes no single sample, so the trim runs two
 BENCHES = {"startup": None, "clkgen": None, "settle": None, "stab": None, "trim": 2, "trim_step": None, "trim_drift": 2,
-           "reject": None}
+           "reject": None, "model": None}
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
