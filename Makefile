@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio enumerate array rtl presets test signoff crossings clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings clean
 
 all: deps tables ratio array rtl presets
 
@@ -16,7 +16,7 @@ build/.deps:
 	mkdir -p build && touch $@
 
 tools:
-	@for tool in ngspice iverilog vvp $(KLAYOUT) $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp sta openroad yosys $(KLAYOUT) $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Sweep gm/ID and gate delay tables from the kit models
@@ -63,6 +63,15 @@ rtl:
 # Write the steady-state presets of the chain and reject testbenches
 presets: build/ratio/cap_array.spice
 	$(PYTHON) -m shimmer.preset --netlist cells/cap_array.spice --out build/bench
+
+# Place and route the trim controller with the kit's stock flow and time it
+flow:
+	bash tools/flow.sh
+
+# Datasheet tables and curves from the last sign-off run of the macro
+RUN ?= the last sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)"
 
 test: deps
 	$(PYTHON) -m pytest -q -rx tests

@@ -13,8 +13,10 @@ vsn sn 0 sin({vdd/2} {-vamp/2} {fin})
 rsn sn vinn 20k
 csn vinn 0 1p
 
-* clock and reset through kit buffers, reset released once the bias is up
-.param trst=1u
+* Clock and reset through kit buffers. Reset is released after 0.3 us,
+* because the filter states and CMFB controls start preset at their steady
+* state and the bias settles within 30 ns, so no minimum reset time applies.
+.param trst=0.3u
 vck ck0 0 pulse(0 {vdd} {tr0} 2n 2n {tclk/2-2n} {tclk})
 xbck clk ck0 vdd 0 sg13g2_buf_4
 vrs rs0 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
@@ -31,7 +33,7 @@ xlr ready_b ready vdd 0 sg13g2_inv_1
 
 .control
 save v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(wake) v(ready) v(sp) v(sn) i(vdd)
-tran 1n 17.5u
+tran 1n 14.5u
 wrdata chain.dat v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(wake) v(ready) v(sp) v(sn) i(vdd)
 .endc
 .end

@@ -12,6 +12,8 @@ from . import ladder
 
 TONE_HZ = 400e3
 REJECT_HZ = 1e6
+# The chain testbench ends two wake periods after wake first falls
+CHAIN_WAKE_PERIODS = 2
 
 
 class MeasureError(Exception):
@@ -169,7 +171,7 @@ def whole_periods(instants, start, freqs):
 def chain(folder, netlist, vdd):
     names = ["x5p", "x5n", "p1", "wake", "ready", "sp", "sn", "idd"]
     time, waves = read_wrdata(Path(folder) / "chain.dat", names)
-    period, ready_at, last_edge = wake_period(time, waves["wake"], waves["ready"], vdd)
+    period, ready_at, last_edge = wake_period(time, waves["wake"], waves["ready"], vdd, CHAIN_WAKE_PERIODS)
     instants, output = sampled_output(time, waves, vdd)
     window = whole_periods(instants, ready_at, [TONE_HZ])
     inside = np.isin(instants, window)

@@ -86,3 +86,16 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Threshold moved at release.** At ss, -20 C with fast passives one sample ended 2.75 mV off although every vote of the search agreed. On a slicer-only deck with a fixed code the threshold read 1.65 mV through the cal switches and 2.85 mV through the input switches, with the common mode matched within 3 mV. The latch's kickback flows through the one switch on each input, and the on-resistance mismatch of the input switches, which calibration through the cal switches cannot see, reads as offset. It is worst at ss_cold, where the switches sit near threshold. Three switches in parallel at every position cut the move to 0.0002 mV. The input common mode, vcmo during calibration against vdd/2 after release in the former testbench, was not the cause, and the testbench now holds its input around vcmo, as the F outputs are.
 - **Untrimmed offset read 1.97 or 2.03 mV.** The pre-trim ramp moved 4 mV a clock, and one decision fell exactly on its zero, so any offset under 4 mV read 1.97 or 2.03 mV. The ramp now moves 0.5 mV a clock inside 4 mV, its zero falls halfway between two decisions, and the reading is the midpoint of the input at the first positive decision and one clock earlier. Known-answer tests now place the decisions on the clock, which the former ones did not.
 - **Trim on clkgen too slow for CI.** With clkgen and the macro's clock loads, lumped into one gate pair per phase that draws 2% less charge and gives the same gap and edges within 32 ps, a trim sample takes 8 to 11 minutes. CI therefore runs the trim on a kit-cell clock pair, and benches/trim_clkgen.sp runs it on clkgen outside CI.
+
+## Error model
+
+- **Noise counted twice.** The first noise estimate added kT/C of both phases of every switched branch to the whole output noise of each OTA's transfer-phase .noise run, and read 1261 uV at tt. The .noise run already holds the thermal noise of the transfer-phase switches, and only the charge that the switched branches take away stays in the state, a share Rs/(1 + Ru + Rs) of the OTA's output noise. The model now adds kT/C of the sampling phase only and that share of the OTA noise, and reads 557 uV at ss_cold and 763 uV at ff_hot.
+- **Planted cascode fault not caught.** With the PMOS cascodes of ota_strong cut from 0.5 to 0.13 um, A, D and F keep 73.4, 71.0 and 72.8 dB at tt, ss_cold and ff_hot, because the boosted NMOS side and the fold sinks set much of the output resistance. The NMOS cascodes cut give 73.5, 75.3 and 71.3 dB, both pairs cut 71.1 dB at tt, and the booster mirrors cut to 0.13 um 70.1 dB at tt. The model's window margin stays at about 0.125 dB with A, D and F at 71 dB and falls under zero only below about 54 dB. The design keeps its gain, so the fault stays in as a listed miss.
+- **Two block runs side by side.** signoff sim refuses a second run in the same build folder, so runs beside each other take their own --out folder.
+- **Duplicate element names.** The OTA block decks named the detector's resistor and the DC servo's resistor both rsp, and ngspice stopped. The servo elements are now rservo and bservo.
+- **KLU and .noise.** The corner header sets KLU, which ngspice refuses for .noise. The noise decks include a copy of the header without it.
+
+## Trim controller flow
+
+- **Kit cell models seemed not to compile in Icarus.** A pipe into head ended iverilog early. Compiled on their own, the models work, and their edge-sensitive delay warnings are harmless because every delay is zero.
+- **Gate-level run one clock late after reset.** In the logic testbench's reset-during-search case rst_n rises at the same instant as a rising clock edge. The RTL leaves reset on that edge and the routed netlist, whose rst_n passes through buffers, one clock later, so the decisions differ at two clocks. rst_n reaches the flip-flops without a synchroniser, so a release near a rising p2 edge is a recovery hazard in the macro too. The case stays in and flow_gate stays on signoff/pending until a reset synchroniser is built.
