@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +19,42 @@ CHAIN_WAKE_PERIODS = 2
 
 class MeasureError(Exception):
     """A waveform or netlist that cannot give the figure."""
+
+
+def signoff_environment(keys=("HEADER", "NETLIST", "DIR", "VDD")):
+    """The signoff variables that a command testbench needs, with VDD and TEMP as numbers."""
+    values = {key: os.environ.get(f"SIGNOFF_{key}") for key in keys}
+    missing = [f"SIGNOFF_{key}" for key, value in values.items() if not value]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    for key in ("VDD", "TEMP"):
+        if key in values:
+            try:
+                values[key] = float(values[key])
+            except ValueError:
+                raise MeasureError(f"SIGNOFF_{key} is not a number ({values[key]})") from None
+    return values
+
+
+# Log lines of a failed ngspice run ("imestep" takes both spellings of its stop)
+FAILURE_SIGNS = ("Error", "error:", "solution failed", "operating point failed", "imestep too small", "aborted")
+
+
+def run_ngspice(folder, name, text, label):
+    """Write a deck into its own folder, run it in batch mode and return the log; any failure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    print(f"{label}: ngspice {folder / name}.sp", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {folder / name}.sp")
+    for sign in FAILURE_SIGNS:
+        if sign in log:
+            raise MeasureError(f"ngspice reported '{sign}' on {folder / name}.sp")
+    return log
 
 
 def load_table(path, columns):

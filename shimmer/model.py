@@ -2,17 +2,14 @@
 
 import argparse
 import json
-import os
 import re
-import subprocess
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import array_window, ladder, measure
-from .measure import MeasureError
+from .measure import MeasureError, signoff_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -260,22 +257,9 @@ def bench_deck(name, header, netlist, changes=()):
     return "\n".join(head + body[1:]) + "\n"
 
 
-FAILURE_SIGNS = ("Error", "solution failed", "operating point failed", "timestep too small", "aborted")
-
-
 def run_deck(folder, name, text):
-    """Run one deck in its own folder and return its log; any ngspice failure raises."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    print(f"model: running {name} in {folder}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [sign for sign in FAILURE_SIGNS if sign in log]
-    if done.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {folder / name}.sp ({', '.join(failed) or 'exit status'})")
-    return log
+    """Run one deck of the model in its own folder and return its log."""
+    return measure.run_ngspice(folder, name, text, "model")
 
 
 def settle_errors(time, waves, vdd, window=SETTLE_WINDOW_S):
@@ -403,15 +387,8 @@ def report(result, blocks, samples=SAMPLES):
 
 def environment():
     """The run's header, netlist, folder, supply and temperature from signoff."""
-    values = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
-    missing = [f"SIGNOFF_{key}" for key, value in values.items() if not value]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set")
-    try:
-        vdd, temp = float(values["VDD"]), float(values["TEMP"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number ({values['VDD']}, {values['TEMP']})") from None
-    return values["HEADER"], values["NETLIST"], Path(values["DIR"]), vdd, temp
+    values = signoff_environment(("HEADER", "NETLIST", "DIR", "VDD", "TEMP"))
+    return values["HEADER"], values["NETLIST"], Path(values["DIR"]), values["VDD"], values["TEMP"]
 
 
 def main(argv=None):

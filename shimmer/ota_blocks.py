@@ -1,15 +1,13 @@
 """OTA gain and noise of each integrator"""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, load_table
+from .measure import MeasureError, load_table, run_ngspice, signoff_environment
 from .stab import CLOCK_PORTS, INTEGRATORS, PING_PONG, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +22,6 @@ DENSITY_HZ = 1e6
 FLAT_DB = 0.05
 # Gmin stepping in the p1 decks warns of a singular matrix at b2bp on its way
 # and then converges, so that warning is not counted as a failure.
-FAILURE_SIGNS = ("Error", "error:", "solution failed", "operating point failed", "Timestep too small")
 
 
 def clock_levels(phase):
@@ -192,20 +189,8 @@ def noise_analysis(name):
 
 
 def run(folder, text, label):
-    """Run one deck in its own folder, return the log, and raise on any failure."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "block.sp").write_text(text)
-    print(f"ota_blocks: {label}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", "block.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "block.log").write_text(log)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode} on {folder}/block.sp")
-    for sign in FAILURE_SIGNS:
-        if sign in log:
-            raise MeasureError(f"ngspice reported '{sign}' on {folder}/block.sp")
-    return log
+    """Run one block deck in its own folder and return the log."""
+    return run_ngspice(folder, "block", text, f"ota_blocks: {label}")
 
 
 def read_gain(path):
@@ -343,14 +328,8 @@ def check_total(power, log, tolerance=0.02):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    header, netlist, folder, supply = (os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR", "VDD"))
-    if not header or not netlist or not folder or not supply:
-        raise SystemExit("ota_blocks: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
-        vdd = float(supply)
-    except ValueError:
-        raise SystemExit(f"ota_blocks: SIGNOFF_VDD is not a number ({supply})") from None
-    try:
+        header, netlist, folder, vdd = signoff_environment().values()
         gains = dc_gain(header, netlist, folder, vdd)
         noises = noise(header, netlist, folder, vdd)
     except (MeasureError, OSError) as error:

@@ -1,7 +1,6 @@
 """Loop margins of each filter OTA in both frozen clock phases."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, load_table
+from .measure import MeasureError, load_table, signoff_environment
 
 # OTA output port, state net, summing nodes and CMFB control port of each integrator
 INTEGRATORS = {
@@ -296,13 +295,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", default="".join(INTEGRATORS), help="integrators to analyse")
     args = parser.parse_args(argv)
-    header, netlist, folder, supply = (os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR", "VDD"))
-    if not header or not netlist or not folder or not supply:
-        raise SystemExit("stab: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
-        vdd = float(supply)
-    except ValueError:
-        raise SystemExit(f"stab: SIGNOFF_VDD is not a number ({supply})") from None
+        header, netlist, folder, vdd = signoff_environment().values()
+    except MeasureError as error:
+        raise SystemExit(f"stab: {error}")
     root = Path(__file__).resolve().parent.parent
     try:
         cells = Path(netlist).read_text()
