@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
+The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model and the controller's stock flow gave M1 to M4. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - G of 3 units raises the kT/C noise at the output by about 16%, to about 0.7 mV.
      - moderate
      - None, because the cost stays as specified. The noise row is a stretch row and is reported as missed with this reason.
-     - the model's noise estimate (not built yet, on signoff/pending)
+     - the model's noise estimate (model testbench, noise_uv), printed as a stretch row and listed on signoff/pending
    * - R16
      - Each half holds five single-unit capacitors, and F1 and F3 both divide F's two units, so a half cannot be common-centroid about one point.
      - moderate
@@ -167,3 +167,23 @@ The plan was reviewed before design work by working concrete cases through it by
      - serious
      - xtrtol=7 was withdrawn, so the macro keeps trtol 1 and reject runs to its end at every corner and crossing. A clkgen without rppd resistors saved only 3% of reject's time points, so it was not taken (doc/failures.md).
      - reject in make crossings (doc/crossings.md) and in CI
+   * - M1
+     - The planted cascode fault cuts the PMOS cascodes of ota_strong from 0.5 to 0.13 um. Gain boosting keeps A, D and F at 71.0 to 73.4 dB over the three corners, the NMOS cascodes cut give 71.3 to 75.3 dB and both pairs cut 71.1 dB at tt, and the model's window margin falls under zero only below about 54 dB, so the fault is not caught.
+     - moderate
+     - None in the design, which keeps its gain. The fault stays in and is listed as a miss with these figures.
+     - [[fault]] ota_cascode in signoff/shimmer_wake.toml, shimmer_wake:faults:ota_cascode on signoff/pending
+   * - M2
+     - rst_n reaches the controller's flip-flops without a synchroniser. In the logic testbench's reset-during-search case rst_n rises at the same instant as a rising clock edge, and the routed netlist leaves reset one clock after the RTL. In the macro a release within the recovery window of a rising p2 edge can leave some flip-flops in reset for a clock longer than others.
+     - moderate
+     - A two-flop reset synchroniser in trim_ctrl, not built yet. The testbench case stays in as a listed miss.
+     - flow testbench (gate_differences, row flow_gate), flow_gate and rst_n_sync on signoff/pending
+   * - M3
+     - The stock flow's DRC reports 15 density and coverage items on the routed controller, all of them rules on the fill of a whole chip or of 800 um tiles, which a 120 um block cannot meet on its own.
+     - minor
+     - They are printed apart as drc_density and left out of violations, because the fill is placed at the chip level. Every other rule and the router's count are in violations.
+     - flow testbench (violations, drc_density)
+   * - M4
+     - The ratio set was chosen with a 0.1 dB guard before the model existed, and the guard must cover the finite-gain and settling cost plus three sigma of unit mismatch at the worst corner.
+     - note
+     - None needed. The model puts that cost at 0.035 to 0.039 dB over the three corners, inside the guard.
+     - model testbench (guard_needed_db) at every corner
