@@ -16,6 +16,7 @@ SOURCE_F = 1e-12
 
 BENCHES = {
     "chain": {"fin": 400e3, "tones": [(400e3, 0.05)]},
+    "agree": {"fin": 400e3, "tones": [(400e3, 0.05)]},
     "reject": {"fin": 400e3, "frej": 1e6, "tones": [(400e3, 0.025), (1e6, 0.025)]},
 }
 
