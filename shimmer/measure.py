@@ -141,10 +141,14 @@ def reference_db(netlist, freq):
     return float(ladder.response_db(ratios, [freq])[0])
 
 
-def sampled_output(time, waves, vdd):
-    """The F output, differential, at each falling edge of p1, where it has been held through p1."""
+def sampled_output(time, waves, vdd, before=0.0):
+    """The F output, differential, at each falling edge of p1, where it has been held through p1.
+
+    With before, the output is read that long ahead of each edge, and the
+    instants returned are still those of the edges.
+    """
     instants = crossings(time, waves["p1"], vdd / 2, "fall")
-    output = np.interp(instants, time, waves["x5p"] - waves["x5n"])
+    output = np.interp(instants - before, time, waves["x5p"] - waves["x5n"])
     return instants, output
 
 
