@@ -1,67 +1,6 @@
 shimmer-wake agree: the filter alone with a 400 kHz tone
-.include $ROOT/design/filter.spice
-.include $ROOT/design/integ_a.spice
-.include $ROOT/design/integ_b.spice
-.include $ROOT/design/integ_d.spice
-.include $ROOT/design/integ_e.spice
-.include $ROOT/design/integ_f.spice
-.include $ROOT/design/integ_g.spice
-.include $ROOT/design/slicer.spice
+.include $ROOT/benches/filter_alone.inc
 .include $ROOT/build/bench/agree_preset.spice
-
-* Filter with the references, clocks, slicer and wire loads of the top cell,
-* without the trim controller. Its instance and net names are those of
-* shimmer_wake, so that the preset of the tone testbenches applies.
-.subckt filter_alone vdd vss vinp vinn clk cal cal_b t0 t1 t2 t3 t4 th dec
-
-* references and clocks
-xbias vdd vss ib_a ib_b ib_d ib_e ib_f ib_g ib_trim bias
-xref vdd vss vcmo vcmi vref
-xclk vdd vss clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b q p1q p1q_b p1qe p1qe_b p1nq p1nq_b
-+ p1nqe p1nqe_b p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b pc clkgen
-
-* filter, each OTA output joined to its state net
-xfilt vdd vss vinp vinn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
-+ p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b
-+ p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b
-+ x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n
-+ x4p x4n x4p x4n x5p x5n x5p x5n x6p x6n x6p x6n
-+ sap san sbp sbn sdp sdn sep sen sfp sfn sgp sgn
-+ cmca cmcb cmcd cmce cmcf cmcg filter
-
-* slicer on the F output
-xsl vdd vss x5p x5n vcmo pc cal cal_b ib_trim t0 t1 t2 t3 t4 th dec slicer
-
-* clock and output wire loads of the top cell
-xwp1 p1 vss cparasitic c=50f
-xwp1b p1_b vss cparasitic c=50f
-xwp1e p1e vss cparasitic c=50f
-xwp1eb p1e_b vss cparasitic c=50f
-xwp2 p2 vss cparasitic c=50f
-xwp2b p2_b vss cparasitic c=50f
-xwp2e p2e vss cparasitic c=50f
-xwp2eb p2e_b vss cparasitic c=50f
-xwq1 p1q vss cparasitic c=10f
-xwq2 p1q_b vss cparasitic c=10f
-xwq3 p1qe vss cparasitic c=10f
-xwq4 p1qe_b vss cparasitic c=10f
-xwq5 p1nq vss cparasitic c=10f
-xwq6 p1nq_b vss cparasitic c=10f
-xwq7 p1nqe vss cparasitic c=10f
-xwq8 p1nqe_b vss cparasitic c=10f
-xwq9 p2q vss cparasitic c=10f
-xwq10 p2q_b vss cparasitic c=10f
-xwq11 p2qe vss cparasitic c=10f
-xwq12 p2qe_b vss cparasitic c=10f
-xwq13 p2nq vss cparasitic c=10f
-xwq14 p2nq_b vss cparasitic c=10f
-xwq15 p2nqe vss cparasitic c=10f
-xwq16 p2nqe_b vss cparasitic c=10f
-xwpc pc vss cparasitic c=20f
-xwf5p x5p vss cparasitic c=20f
-xwf5n x5n vss cparasitic c=20f
-.ends filter_alone
 
 * supply
 vdd vdd 0 {vdd}

@@ -20,9 +20,6 @@ PRESET_INCLUDE = ".include $ROOT/build/bench/agree_preset.spice"
 NAMES = ["x5p", "x5n", "p1", "sp", "sn"]
 LEAD_S = 0.5e-6
 PERIODS = 2
-# The F output moves by up to 0.5 mV while p1 itself falls, with the signal, so
-# it is read this long before the edge, where it still holds its value.
-BEFORE_S = 10e-9
 # A singular matrix on the way to the operating point is recovered by gmin
 # stepping, so only an error or a stopped analysis voids the run.
 FAILURES = ("Error", "error:", "Timestep too small", "timestep too small", "aborted", "solution failed",
@@ -105,7 +102,7 @@ def gain_of(data, netlist, vdd, stop, lead=LEAD_S, periods=PERIODS):
         raise MeasureError(f"{data}: the run stops at {time[-1]:.4g} s, before {stop:.4g} s")
     if not all(np.all(np.isfinite(wave)) for wave in waves.values()):
         raise MeasureError(f"{data}: the waveforms hold values that are not numbers")
-    instants, output = sampled_output(time, waves, vdd, before=BEFORE_S)
+    instants, output = sampled_output(time, waves, vdd)
     window = whole_periods(instants, lead, [TONE_HZ])
     clocks = round(1 / (float(np.median(np.diff(window))) * TONE_HZ))
     if len(window) < periods * clocks:

@@ -15,6 +15,9 @@ TONE_HZ = 400e3
 REJECT_HZ = 1e6
 # The chain testbench ends two wake periods after wake first falls
 CHAIN_WAKE_PERIODS = 2
+# The slicer's kickback moves the F output with the signal while p1 falls, so
+# the held value is read this long before the edge.
+HELD_READ_S = 10e-9
 
 
 class MeasureError(Exception):
@@ -180,11 +183,10 @@ def reference_db(netlist, freq):
     return float(ladder.response_db(ratios, [freq])[0])
 
 
-def sampled_output(time, waves, vdd, before=0.0):
-    """The F output, differential, at each falling edge of p1, where it has been held through p1.
+def sampled_output(time, waves, vdd, before=HELD_READ_S):
+    """The F output, differential, held through p1, read shortly before each falling edge of p1.
 
-    With before, the output is read that long ahead of each edge, and the
-    instants returned are still those of the edges.
+    The instants returned are those of the edges.
     """
     instants = crossings(time, waves["p1"], vdd / 2, "fall")
     output = np.interp(instants - before, time, waves["x5p"] - waves["x5n"])

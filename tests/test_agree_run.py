@@ -75,7 +75,7 @@ def test_reads_ahead_of_the_falling_edge(tmp_path):
     netlist = paper_netlist(tmp_path)
     path = write_record(tmp_path / "agree.dat", 0.5, kick=0.3)
     time, waves = measure.read_wrdata(path, agree_run.NAMES)
-    instants, at_edge = measure.sampled_output(time, waves, VDD)
+    instants, at_edge = measure.sampled_output(time, waves, VDD, before=0.0)
     window = instants >= 0.5e-6
     assert measure.tone_amplitude(instants[window], at_edge[window], 400e3) > 0.6 * AMPLITUDE
     assert agree_run.gain_of(path, netlist, VDD, STOP)["gain_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
