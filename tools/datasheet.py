@@ -282,7 +282,7 @@ def main(argv=None):
     parser.add_argument("--run-dir", default="build/signoff/shimmer_wake/spec", help="spec folder of a signoff run")
     parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
     parser.add_argument("--config", default="signoff/shimmer_wake.toml")
-    parser.add_argument("--crossings", default="doc/crossings.md")
+    parser.add_argument("--crossings", action="append", help="crossing pages (default doc/crossings.md and doc/crossings_model.md)")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--figures", default="doc")
     args = parser.parse_args(argv)
@@ -290,7 +290,8 @@ def main(argv=None):
         rows = spec_rows(args.config)
         values = read_values(Path(args.run_dir) / "values.csv")
         table, missing = results_table(rows, values)
-        crossings = crossing_table(args.crossings)
+        pages = args.crossings or ["doc/crossings.md", "doc/crossings_model.md"]
+        crossings = "\n\n".join(crossing_table(page) for page in pages)
         print("datasheet: drawing the response, settling and trim curves")
         plot_response(args.run_dir, Path(args.figures) / "datasheet_response.png")
         plot_settling(args.run_dir, Path(args.figures) / "datasheet_settling.png")
@@ -305,8 +306,8 @@ def main(argv=None):
         table,
         "Rows not run: " + (", ".join(missing) if missing else "none") + ".",
         "### Crossings",
-        "Each block's shortest testbench at the crossings of the supply, temperature and passive ranges, "
-        "copied from doc/crossings.md, which names the runs that made it.",
+        "Each block's shortest testbench and the model at the crossings of the supply, temperature and passive "
+        "ranges, copied from doc/crossings.md and doc/crossings_model.md, which name the runs that made them.",
         crossings,
     ])
     write(args.datasheet, text)
