@@ -20,6 +20,8 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs (A, D and F) the common-mode loop trims part of the input pair's tail, and fixed tops from the bias set the branch current. The trim current is about 60% a resistor current, (vdd - Vgs)/R, and 40% the current difference of a small copy of the latch input pair with its gates spread by vdd/12, so that it follows the latch pair's gm over process and temperature and the trim step stays in its window at every corner and crossing.
 ```
 
+An error model (shimmer/model.py) rebuilds the filter's response from the extracted capacitances with each OTA's DC gain and transfer-phase noise, the coupled settling of the settle testbench and the trim step, all simulated at the same corner by the model testbench itself, and draws unit mismatch unit by unit over fixed seeds. The agree testbench compares its 400 kHz gain with a preset transistor run of the filter alone. The trim controller is placed and routed by the kit's stock OpenROAD flow (tools/flow.sh), timed at the slow and fast Liberty corners with a 5% derate, and its routed netlist runs the logic testbench in Icarus. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner and crossing with the run that made it.
+
 ## Results
 
 Every figure below comes from the sign-off run of commit cecbc49 (`bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits merge two measurement tests into one and change documents, and pytest over tests/ passed on them (220 passed, 1 listed miss). The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The run took 31.8 minutes on this project's 8-core machine with nothing else running, and 188 core-minutes (user and system time of every process, from `/usr/bin/time`), against a budget of 150 (ci_budget on signoff/pending). The time column comes from separate runs on the same machine with other runs beside it: `make crossings` at the crossings for every testbench but the chain, and a `signoff sim` run of the chain at tt at 2cb5fd6.
@@ -62,7 +64,7 @@ The crossings of the supply, temperature and passive ranges are in doc/crossings
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vinp, vinn | analog in | from the envelope detector (20 kOhm and 1 pF per side in every testbench), common mode vdd/2, 100 mVpp differential |
 | clk | digital in | 4 MHz, 45 to 55% duty |
-| rst_n | digital in | low at power-up, released once the bias has started |
+| rst_n | digital in | low at power-up, released several microseconds after the supply and clock are up (the minimum reset time is not measured yet, see the datasheet) |
 | wake | digital out | slicer decision, low until ready |
 | ready | digital out | high once the trim has finished |
 
@@ -75,9 +77,9 @@ make test
 make signoff
 ```
 
-CI runs both through `bash .ci/run`, which also prints signoff/pending. The packages come from PyPI (numpy, scipy, gdstk, pytest, matplotlib). ngspice, Icarus Verilog, KLayout (with its Python module), Magic, netgen and the IHP SG13G2 PDK under $PDK_ROOT come with the machine.
+CI runs both through `bash .ci/run`, which also prints signoff/pending. The packages come from PyPI (numpy, scipy, gdstk, pytest, matplotlib). ngspice, Icarus Verilog, KLayout (with its Python module), Magic, netgen, OpenROAD with OpenSTA and Yosys, the OpenROAD flow scripts under $FLOW_HOME and the IHP SG13G2 PDK under $PDK_ROOT come with the machine.
 
-Two targets run outside CI and record their results in doc/: `make enumerate` evaluates every ratio set up to 150 units (about a minute), and `make crossings` runs each block's shortest testbench at five crossings of the supply, temperature and passive ranges (signoff/crossings/crossings.toml, about an hour on one core).
+Two targets run outside CI and record their results in doc/: `make enumerate` evaluates every ratio set up to 150 units (about a minute), and `make crossings` runs each block's shortest testbench and the model at five crossings of the supply, temperature and passive ranges (signoff/crossings/crossings.toml, about an hour on one core). `make flow` places and routes the trim controller alone (about a minute), and `make datasheet RUN=...` writes the datasheet's tables and curves from the last sign-off run in build/signoff/shimmer_wake.
 
 The project needs the `signoff` command, which judges what the project has built. Only a run whose last line reads SIGNOFF PASS is signed off. While items stay open on signoff/pending, a run ends in SIGNOFF OPEN.
 
@@ -91,7 +93,7 @@ While you work, run one testbench at one corner, for example `signoff sim signof
 | design/ | integrators, filter, slicer, trim controller co-simulation and the top cell shimmer_wake |
 | rtl/ | trim_ctrl.sv |
 | benches/ | ngspice testbenches and the logic testbench |
-| shimmer/ | ratio search and enumeration, z-domain ladder, array plan and window reader, testbench presets and the measurement scripts |
-| tools/ | gm/ID and gate delay sweeps, the MIM unit and array layout, the own LU.b and wide-metal rule check, crossing runs, controller build, plots |
+| shimmer/ | ratio search and enumeration, z-domain ladder, array plan and window reader, error model and its OTA block runs, agree and stability testbenches, testbench presets, flow report reader and the measurement scripts |
+| tools/ | gm/ID and gate delay sweeps, the MIM unit and array layout, the own LU.b and wide-metal rule check, crossing runs, controller build, the controller's stock flow (tools/flow.sh and tools/flow/), datasheet and plots |
 | signoff/ | the sign-off configurations of the macro and the array, their locked limits, the crossings configuration and the pending list |
-| doc/ | design review table, design failures, crossing results, ratio enumeration and plots |
+| doc/ | datasheet, design review table, design failures, crossing results, ratio enumeration and plots |
