@@ -123,7 +123,7 @@ def response_db(ratios, freqs, blocks, unswitched=None):
     return 20 * np.log10(np.abs(response(ratios, freqs, blocks, unswitched)))
 
 
-def figures(ratios, blocks, unswitched=None, integer_ratios=None, guard=0.0):
+def figures(ratios, blocks, unswitched=None, integer_ratios=None):
     """Window margin, stopband and passband deviation of one response.
 
     The window is read against the peak passband gain of the ideal ratios, as
@@ -132,7 +132,7 @@ def figures(ratios, blocks, unswitched=None, integer_ratios=None, guard=0.0):
     """
     grid = ladder.passband_grid(401)
     band = response_db(ratios, grid, blocks, unswitched) - ladder.ideal_reference_db()
-    low, high = ladder.WINDOW_DB[0] + guard, ladder.WINDOW_DB[1] - guard
+    low, high = ladder.WINDOW_DB
     center, stop_low, stop_high = response_db(ratios, [ladder.CENTER_HZ, *ladder.STOP_HZ], blocks, unswitched)
     result = {
         "window_margin_db": float(min(high - band.max(), band.min() - low)),
