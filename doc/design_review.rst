@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model and the controller's stock flow gave M1 to M4. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
+The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model, the tone testbenches and the controller's stock flow gave M1 to M6. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,14 @@ The plan was reviewed before design work by working concrete cases through it by
      - note
      - None needed. The model puts that cost at 0.035 to 0.039 dB over the three corners, inside the guard.
      - model testbench (guard_needed_db) at every corner
+   * - M5
+     - chain and reject read the F output on p1's falling edge, where the slicer's kickback moves it with the signal, and the chain's gain distance read 0.005 to 0.044 dB where the held output gives 0.06 dB at tt and 0.21 dB at ss_cold.
+     - moderate
+     - Every tone testbench reads the output 10 ns before the edge, where it holds its value (shimmer/measure.py).
+     - gain400 on chain, rejection1m on reject, agree, tests/test_agree_run.py
+   * - M6
+     - The transistors lose about 0.21 dB at 400 kHz against the integer-ratio response at ss_cold, and the error model, with the OTAs' DC gain and the coupled settling of the settle testbench, predicts only 0.01 dB of it. agree reads 0.20 dB at ss_cold against 0.3 dB.
+     - moderate
+     - Not found yet. The settling error 100 ns into the transfer is 4e-4 at ss_cold. The input sampling through the detector's 20 kOhm is not the cause either: the agree deck with a 50 mV DC input in place of the tone (two changed lines, run at 98d77b1 outside the project's testbenches) reads the input 1.2% low at tt and 1.4% low at ss_cold 10 ns before p1 falls, nearly the same at both corners. The model leaves out whatever makes the difference.
+     - agree at every corner
+

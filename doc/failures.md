@@ -99,3 +99,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 - **Kit cell models seemed not to compile in Icarus.** A pipe into head ended iverilog early. Compiled on their own, the models work, and their edge-sensitive delay warnings are harmless because every delay is zero.
 - **Gate-level run one clock late after reset.** In the logic testbench's reset-during-search case rst_n rises at the same instant as a rising clock edge. The RTL leaves reset on that edge and the routed netlist, whose rst_n passes through buffers, one clock later, so the decisions differ at two clocks. rst_n reaches the flip-flops without a synchroniser, so a release near a rising p2 edge is a recovery hazard in the macro too. The case stays in and flow_gate stays on signoff/pending until a reset synchroniser is built.
+
+## Tone testbenches
+
+- **Gain read on the p1 edge.** chain and reject read the F output at the crossing of p1's falling edge, where the slicer's kickback moves it by up to 0.5 mV with the signal. The reading then sat 0.11 to 0.18 dB above the held value, so the chain's distance from the integer-ratio gain read 0.005 to 0.044 dB where the held value is 0.06 dB at tt and 0.21 dB at ss_cold. Both testbenches, and agree, now read the output 10 ns before the edge, where it holds. The held reading is stable from 1 to 60 ns before the edge.
+- **Agree stop at ss_cold.** The agree deck with a 2 ns print step stopped with 'timestep too small' at 2.906 us at ss_cold, on a node inside clkgen's clock buffer, with ngspice's default trtol. With the 1 ns step that chain uses it runs to its end, and a 2 ns step with trtol 1 gives the same gain within 0.001 dB. The deck keeps 1 ns. The stop was not reduced to a shorter deck.
+- **Short tone runs and the preset.** A plain tone fit over two periods moved by up to 0.03 dB with the start of the fit window, because the preset leaves the filter's own modes ringing. agree fits the tone together with an offset and the ladder's own modes, which holds the figure within about 0.003 dB for fit windows starting 0.1 to 1.0 us in.
