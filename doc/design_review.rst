@@ -170,8 +170,8 @@ The plan was reviewed before design work by working concrete cases through it by
    * - M1
      - The planted cascode fault cuts the PMOS cascodes of ota_strong from 0.5 to 0.13 um. Gain boosting keeps A, D and F at 71.0 to 73.4 dB over the three corners, the NMOS cascodes cut give 71.3 to 75.3 dB and both pairs cut 71.1 dB at tt, and the model's window margin falls under zero only below about 54 dB, so the fault is not caught.
      - moderate
-     - None in the design, which keeps its gain. The fault stays in and is listed as a miss with these figures.
-     - [[fault]] ota_cascode in signoff/shimmer_wake.toml, shimmer_wake:faults:ota_cascode on signoff/pending
+     - None in the design, which keeps its gain. The fault stays in and is listed as a miss with these figures. A second planted fault, the PMOS current sources under those cascodes drawn at 0.13 um instead of 1 um, drops A, D and F to about 20 dB at tt, and the model's window margin reads -14.4 dB at tt and -28.4 dB at ff_hot (0.131 dB at ss_cold, where the OTA still works).
+     - [[fault]] ota_cascode (listed as shimmer_wake:faults:ota_cascode on signoff/pending) and [[fault]] ota_top_length in signoff/shimmer_wake.toml
    * - M2
      - rst_n reaches the controller's flip-flops without a synchroniser. In the logic testbench's reset-during-search case rst_n rises at the same instant as a rising clock edge, and the routed netlist leaves reset one clock after the RTL. In the macro a release within the recovery window of a rising p2 edge can leave some flip-flops in reset for a clock longer than others.
      - moderate
