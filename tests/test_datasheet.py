@@ -33,9 +33,9 @@ def test_values_with_samples(tmp_path):
     values = datasheet.read_values(path)
     assert values["trim_step"] == [("tt", 1, 3.11, "schematic")]
     assert values["settle"] == [("ss_cold", None, 87.0, "extracted")]
-    table, missing = datasheet.results_table([{"name": "settle", "max": 100, "unit": "ns"},
-                                              {"name": "noise", "max": 500, "unit": "uV"}], values)
-    assert "| settle | at most 100 | ns |  | 87 |  | 13 | extraction |" in table
+    table, missing = datasheet.results_table([{"name": "settle", "figure": "settle.settle_ns", "max": 100, "unit": "ns"},
+                                              {"name": "noise", "figure": "model.noise_uv", "max": 500, "unit": "uV"}], values)
+    assert "| settle | at most 100 | ns |  | 87 |  | 13 | schematic, extracted array |" in table
     assert missing == ["noise"]
 
 

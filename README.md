@@ -24,36 +24,50 @@ An error model (shimmer/model.py) rebuilds the filter's response from the extrac
 
 ## Results
 
-Every figure below comes from the sign-off run of commit cecbc49 (`bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv). Later commits merge two measurement tests into one and change documents, and pytest over tests/ passed on them (220 passed, 1 listed miss). The chain, reject, settle and stab testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The run took 31.8 minutes on this project's 8-core machine with nothing else running, and 188 core-minutes (user and system time of every process, from `/usr/bin/time`), against a budget of 150 (ci_budget on signoff/pending). The time column comes from separate runs on the same machine with other runs beside it: `make crossings` at the crossings for every testbench but the chain, and a `signoff sim` run of the chain at tt at 2cb5fd6.
+Every figure below comes from the sign-off run of commit c454327: `bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv. The chain, reject, settle, stab, model and agree testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The model rows come from the error model with block parameters simulated at the same corner in the same run. The run took 50.6 minutes on this project's 8-core machine and 311 core-minutes (user and system time from `/usr/bin/time`), against a target of 150 and a ceiling of 200 (ci_budget on signoff/pending). The time column gives the wall time of one run in that CI run, with every core busy.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench, time of one run |
 |---|---|---|---|---|---|
-| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, about 31 min at tt |
+| function_tt, wake period | 2.45 to 2.55 us | 2.50 us | | | chain, about 32 min |
 | function, wake period | 2.45 to 2.55 us | 2.50 us | 2.50 us | 2.50 us | chain |
-| gain400, distance from the z-domain gain | at most 0.5 dB | 0.005 dB | 0.006 dB | 0.044 dB | chain |
+| gain400, distance from the z-domain gain | at most 0.5 dB | 0.064 dB | 0.207 dB | 0.045 dB | chain |
 | power | at most 2 mW | 1.75 mW | | | chain |
-| rejection1m | at least 30 dB | 71.4 dB | 68.7 dB | 70.5 dB | reject, 8.3 to 9.5 min a corner |
-| settle, worst integrator | at most 100 ns | 69.1 ns | 87.0 ns | 56.2 ns | settle, 1.2 to 1.6 min a corner |
-| pm_dm, worst integrator and phase | at least 60 deg | 66.2 deg | 68.1 deg | 63.9 deg | stab, 3.9 to 8.1 min a corner |
+| rejection1m | at least 30 dB | 70.4 dB | 67.7 dB | 68.8 dB | reject, 14 min |
+| settle, worst integrator | at most 100 ns | 69.1 ns | 87.0 ns | 56.2 ns | settle, 2 min |
+| pm_dm, worst integrator and phase | at least 60 deg | 66.2 deg | 68.1 deg | 63.9 deg | stab, 7 to 16 min |
 | pm_cm, worst integrator and phase | at least 45 deg | 86.2 deg | 84.9 deg | 86.3 deg | stab |
 | pm_boost, worst booster loop (own row) | at least 60 deg | 65.2 deg | 68.2 deg | 61.9 deg | stab |
-| startup_time | at most 20 us | 0.026 us | 0.026 us | 0.024 us | startup, 0.2 min |
+| startup_time | at most 20 us | 0.026 us | 0.026 us | 0.024 us | startup, 0.3 min |
 | startup_alive | at least 2 uA | 5.04 uA | 3.29 uA | 7.60 uA | startup |
-| slicer_offset, 10 mismatch samples | at most 2.5 mV | 0.25 to 1.25 mV | 0.25 to 1.25 mV | 0.25 to 1.75 mV | trim, 1.2 to 1.5 min a sample |
+| slicer_offset, 10 mismatch samples | at most 2.5 mV | 0.25 to 1.25 mV | 0.25 to 1.25 mV | 0.25 to 1.75 mV | trim |
 | slicer_offset_pre (printed) | none | 2.50 to 8.02 mV | 0.004 to 4.86 mV | 2.50 to 11.99 mV | trim |
 | trim_clocks | at most 40 | 25.5 | 25.5 | 25.5 | trim |
-| trim_step, 10 mismatch samples (own row) | 2.6 to 4.0 mV | 2.95 to 3.21 mV | 3.05 to 3.30 mV | 3.43 to 3.65 mV | trim_step, 0.45 min a sample |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus), under 0.1 min |
+| trim_step, 10 mismatch samples (own row) | 2.6 to 4.0 mV | 2.95 to 3.21 mV | 3.05 to 3.30 mV | 3.43 to 3.65 mV | trim_step |
+| model_window | at least 0 dB | 0.132 dB | 0.131 dB | 0.129 dB | model, 3 min |
+| model_stop | at least 30 dB | 33.0 dB | 33.0 dB | 33.0 dB | model |
+| model_agree | at most 0.3 dB | 0.051 dB | 0.196 dB | 0.033 dB | agree, 8.5 min |
+| model_dev (stretch) | at most 0.25 dB | 0.042 dB | 0.039 dB | 0.043 dB | model |
+| noise (stretch, missed) | at most 500 uV | 644 uV | 557 uV | 763 uV | model |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic (Icarus) |
+| flow_setup, flow_hold | at least 0 ns | 3.67 ns, 0.132 ns | | | flow, 1 min |
+| flow_violations | 0 | 0 | | | flow |
+| flow_gate (own row, missed) | 0 clocks | 2 clocks | | | flow |
 
-The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. Both planted faults of the macro (the cut start-up device and the reversed trim bit order) are caught. The strong OTA keeps 74.8 dB of DC gain at ff_hot in this run, and at ff, 1.08 V, 85 C the OTAs keep 70.5 to 72.7 dB in make crossings (stab, printed beside the margins).
+The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. The macro configuration ends in SIGNOFF OPEN. Three of its four planted faults are caught: the cut start-up device, the reversed trim bit order, and the strong OTA's PMOS current sources drawn at the kit's minimum length, which the model's window figure reads. The fourth, the strong OTA's PMOS cascodes drawn at the minimum length, is not caught, because gain boosting keeps A, D and F above 71 dB and the window figure needs them below about 54 dB. It stays in as a listed miss. pytest passed in the same run (309 passed, 1 listed miss, the A1 sign flip).
+
+The model puts the guard that the chosen set needs (the finite-gain and settling cost plus three sigma of unit mismatch) at 0.035 to 0.039 dB over the three corners, inside the 0.1 dB guard of the ratio search, and 400 mismatch samples at each corner all pass the window and the stopband. At the five crossings the model reads 0.125 to 0.134 dB of window margin and 33.0 dB of stopband (doc/crossings_model.md). At ss_cold the transistors lose about 0.21 dB at 400 kHz against the integer-ratio response while the model predicts 0.01 dB of it, and the cause is not found yet (doc/design_review.rst, M6).
+
+The tone testbenches read the F output 10 ns before p1 falls, where it holds its value, because the slicer's kickback moves it with the signal on the edge itself. The gain400 figures above are therefore 0.06 to 0.2 dB larger than the edge readings that earlier runs reported.
+
+The trim controller's stock flow meets setup and hold with a 5% derate at both Liberty corners, with no router or DRC violation. The flow's DRC also reports 15 density and coverage items, which judge the fill of a whole chip and are printed apart as drc_density. The routed netlist gives the RTL's decisions in the logic testbench except in its reset-during-search case, where rst_n rises at the same instant as a clock edge and the netlist leaves reset one clock later. rst_n is not synchronised inside the macro, which is on signoff/pending.
 
 The trim testbench in CI makes the slicer clock and the controller clock from a kit-cell pair. The same trim on clkgen and the macro's clock loads (benches/trim_clkgen.sp) takes 8 to 11 minutes a sample, so it runs outside CI. On clkgen, two samples at tt (a `signoff sim` run at 7bb4dba) read 1.23 and 1.27 mV after trim in 25.5 clocks. Twelve more samples, at tt, ss_cold, ff_hot and ss, 1.08 V, -20 C with fast passives, ran on a clkgen variant with NOR4 and NAND4 delay stages that was not taken, and read 0.23 to 1.76 mV. The other samples of the 30 that the row asks for have not been run on clkgen.
 
 In clocked operation the CMFB holds each output common mode a few tens of mV above vcmo (36 mV at F's output at tt in the chain run of 2cb5fd6). The testbenches preset each CMFB control node at the level that a resting copy of its OTA settles to, so a frozen-clock settling run starts at its operating point.
 
-The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 70 to 76 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. Because G holds only 2 units, its kT/C noise is higher than with the plan's 3 units, so the noise stretch row is expected to be missed. These figures are printed by shimmer/ratio_search.py in the same run.
+The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 68 to 70 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. These figures are printed by shimmer/ratio_search.py in the same run.
 
-The crossings of the supply, temperature and passive ranges are in doc/crossings.md, written by `make crossings` (tools/crossings.py) from runs of the same circuit: settle, trim and reject at 7bb4dba, and stab, startup, clkgen, trim_step and trim_drift at faa9d10, whose testbenches and blocks for those runs are the same. Every testbench ran to its end at every crossing and every row is met there. The worst figures are 82.3 ns of settling at ss, 1.08 V, 85 C, 66.1 degrees of differential margin at ff, 1.32 V, -20 C, 1.75 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples and 65.7 dB of rejection at ss, 1.08 V, -20 C with fast passives. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
+The crossings of the supply, temperature and passive ranges are in doc/crossings.md, written by `make crossings` (tools/crossings.py) from runs of the same circuit: settle, trim and reject at 7bb4dba, and stab, startup, clkgen, trim_step and trim_drift at faa9d10, whose testbenches and blocks for those runs are the same. The model's crossings are in doc/crossings_model.md, from runs at f210760. Every testbench ran to its end at every crossing and every row is met there, but for the noise stretch row. The worst figures are 82.3 ns of settling at ss, 1.08 V, 85 C, 66.1 degrees of differential margin at ff, 1.32 V, -20 C, 1.75 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples and 65.7 dB of rejection at ss, 1.08 V, -20 C with fast passives. The reject crossings were read on the p1 edge, before the held reading above. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
 
 ![z-domain response of the chosen set](doc/response.png)
 
