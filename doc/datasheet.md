@@ -29,7 +29,7 @@ Hold rst_n low while the supply and the clock come up. When rst_n rises, the con
 
 The minimum time for which rst_n must stay low after the supply is up has not been measured yet. The bias starts within 30 ns of the supply in every startup run, but the filter's common modes and vcmo take longer to recover from a dead supply: in the design review's run of F alone at ss_cold, ramped from 0 to 1.08 V in 1 us, F's output common mode reached 0.5 V only 2.66 us into the ramp (V9). Keep rst_n low for several microseconds after the supply and clock are up until a power-up testbench gives that time.
 
-The filter's passband is 200 to 600 kHz at the 4 MHz clock, and its response scales with the clock. The filter does not reject input near 4 MHz and its multiples (aliases fold back with about -0.2 dB), so the detector's own filtering must remove them.
+The filter's passband is 200 to 600 kHz at the 4 MHz clock, and its response scales with the clock. The filter does not reject input near 4 MHz and its multiples (by the hand calculation of the design review, an input near 4 MHz passes at about -0.2 dB), so the detector's own filtering must remove them.
 
 ## Performance
 
