@@ -168,9 +168,9 @@ The plan was reviewed before design work by working concrete cases through it by
      - xtrtol=7 was withdrawn, so the macro keeps trtol 1 and reject runs to its end at every corner and crossing. A clkgen without rppd resistors saved only 3% of reject's time points, so it was not taken (doc/failures.md).
      - reject in make crossings (doc/crossings.md) and in CI
    * - M1
-     - The planted cascode fault cuts the PMOS cascodes of ota_strong from 0.5 to 0.13 um. Gain boosting keeps A, D and F at 71.0 to 73.4 dB over the three corners, the NMOS cascodes cut give 71.3 to 75.3 dB and both pairs cut 71.1 dB at tt, and the model's window margin falls under zero only below about 54 dB, so the fault is not caught.
+     - The planted cascode fault cuts the PMOS cascodes of ota_strong from 0.5 to 0.13 um. Gain boosting keeps A, D and F at 71.0 to 73.4 dB over the three corners, the NMOS cascodes cut give 71.3 to 75.3 dB and both pairs cut 71.1 dB at tt (OTA block runs on patched copies at 20ddd2d and 7a504d7), and the model's window margin falls under zero only below about 54 dB, so the fault is not caught in the sign-off run of c454327.
      - moderate
-     - None in the design, which keeps its gain. The fault stays in and is listed as a miss with these figures. A second planted fault, the PMOS current sources under those cascodes drawn at 0.13 um instead of 1 um, drops A, D and F to about 20 dB at tt, and the model's window margin reads -14.4 dB at tt and -28.4 dB at ff_hot (0.131 dB at ss_cold, where the OTA still works).
+     - None in the design, which keeps its gain. The fault stays in and is listed as a miss with these figures. A second planted fault, the PMOS current sources under those cascodes drawn at 0.13 um instead of 1 um, drops A, D and F to about 20 dB at tt, and the model's window margin reads -14.4 dB at tt and -28.4 dB at ff_hot (0.131 dB at ss_cold, where the OTA still works), in signoff sim runs of the model testbench on a patched copy of eed0133. The sign-off run of c454327 catches it.
      - [[fault]] ota_cascode (listed as shimmer_wake:faults:ota_cascode on signoff/pending) and [[fault]] ota_top_length in signoff/shimmer_wake.toml
    * - M2
      - rst_n reaches the controller's flip-flops without a synchroniser. In the logic testbench's reset-during-search case rst_n rises at the same instant as a rising clock edge, and the routed netlist leaves reset one clock after the RTL. In the macro a release within the recovery window of a rising p2 edge can leave some flip-flops in reset for a clock longer than others.
