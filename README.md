@@ -57,6 +57,8 @@ The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the sam
 
 The model puts the guard that the chosen set needs (the finite-gain and settling cost plus three sigma of unit mismatch) at 0.035 to 0.039 dB over the three corners, inside the 0.1 dB guard of the ratio search, and 400 mismatch samples at each corner all pass the window and the stopband. At the five crossings the model reads 0.125 to 0.134 dB of window margin and 33.0 dB of stopband (doc/crossings_model.md). At ss_cold the transistors lose about 0.21 dB at 400 kHz against the integer-ratio response while the model predicts 0.01 dB of it, and the cause is not found yet (doc/design_review.rst, M6).
 
+After that run, the agree testbench drives the slicer's trim inputs through the kit cells that buffer the controller's outputs in the top cell, in place of DC sources. Single `signoff sim` runs of agree at b64ab5f then read 0.057, 0.201 and 0.034 dB at tt, ss_cold and ff_hot.
+
 The tone testbenches read the F output 10 ns before p1 falls, where it holds its value, because the slicer's kickback moves it with the signal on the edge itself. The gain400 figures above are therefore 0.06 to 0.2 dB larger than the edge readings that earlier runs reported.
 
 The trim controller's stock flow meets setup and hold with a 5% derate at both Liberty corners, with no router or DRC violation. The flow's DRC also reports 15 density and coverage items, which judge the fill of a whole chip and are printed apart as drc_density. The routed netlist gives the RTL's decisions in the logic testbench except in its reset-during-search case, where rst_n rises at the same instant as a clock edge and the netlist leaves reset one clock later. rst_n is not synchronised inside the macro, which is on signoff/pending.
