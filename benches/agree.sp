@@ -17,12 +17,11 @@ csn vinn 0 1p
 vck ck0 0 pulse(0 {vdd} {tr0} 2n 2n {tclk/2-2n} {tclk})
 xbck clk ck0 vdd 0 sg13g2_buf_4
 
-* Trim inputs held at code 00000 with cal low, so the latch reads F through its
-* switches as it does after ready. They are driven by the kit cells that buffer
-* the controller's outputs in the top cell.
+* Input select high and trim inputs at code 00000, as after ready. They are
+* driven by the kit cells that buffer the controller's outputs in the top cell.
 vlo lo 0 0
-xbc cal lo vdd 0 sg13g2_buf_2
-xbcb cal_b lo vdd 0 sg13g2_inv_2
+xbs sel vdd vdd 0 sg13g2_buf_2
+xbsb sel_b vdd vdd 0 sg13g2_inv_2
 xbt0 t0 lo vdd 0 sg13g2_buf_1
 xbt1 t1 lo vdd 0 sg13g2_buf_1
 xbt2 t2 lo vdd 0 sg13g2_buf_1
@@ -31,7 +30,7 @@ xbt4 t4 lo vdd 0 sg13g2_buf_1
 xbth th lo vdd 0 sg13g2_buf_1
 
 * filter and slicer
-xdut vdd 0 vinp vinn clk cal cal_b t0 t1 t2 t3 t4 th dec filter_alone
+xdut vdd 0 vinp vinn clk sel sel_b t0 t1 t2 t3 t4 th dec filter_alone
 
 * decision load, the controller's input in the top cell
 xld dec_b dec vdd 0 sg13g2_inv_1

@@ -7,11 +7,12 @@
 .include ../design/integ_f.spice
 .include ../design/integ_g.spice
 .include ../design/slicer.spice
+.include ../design/input_mux.spice
 
 * Filter with the references, clocks, slicer and wire loads of the top cell,
 * without the trim controller. Its instance and net names are those of
 * shimmer_wake, so that the preset of the tone testbenches applies.
-.subckt filter_alone vdd vss vinp vinn clk cal cal_b t0 t1 t2 t3 t4 th dec
+.subckt filter_alone vdd vss vinp vinn clk sel sel_b t0 t1 t2 t3 t4 th dec
 
 * references and clocks
 xbias vdd vss ib_a ib_b ib_d ib_e ib_f ib_g ib_trim bias
@@ -19,8 +20,11 @@ xref vdd vss vcmo vcmi vref
 xclk vdd vss clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b q p1q p1q_b p1qe p1qe_b p1nq p1nq_b
 + p1nqe p1nqe_b p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b pc clkgen
 
+* input select
+xmux vdd vss vinp vinn vcmo sel sel_b ainp ainn input_mux
+
 * filter, each OTA output joined to its state net
-xfilt vdd vss vinp vinn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
+xfilt vdd vss ainp ainn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
 + p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b
 + p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b
@@ -30,7 +34,7 @@ xfilt vdd vss vinp vinn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
 + cmca cmcb cmcd cmce cmcf cmcg filter
 
 * slicer on the F output
-xsl vdd vss x5p x5n vcmo pc cal cal_b ib_trim t0 t1 t2 t3 t4 th dec slicer
+xsl vdd vss x5p x5n pc ib_trim t0 t1 t2 t3 t4 th dec slicer
 
 * clock and output wire loads of the top cell
 xwp1 p1 vss cparasitic c=50f

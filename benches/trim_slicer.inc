@@ -42,15 +42,27 @@ irst 0 rst_src pwl(0 0 {trst} 0 {trst+1n} {vdd/50})
 rrst rst_src 0 50
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 
-* Differential input through the detector model, around vcmo. In the macro the
-* slicer reads the F outputs, whose common mode the CMFB holds at vcmo.
-* With rst_n low the input ramps over +-vpre, in steps of 4 mV a clock beyond
-* +-vfine and 0.5 mV a clock inside it. It stays at zero for the trim and ramps
-* over +-vpost in tramp after ready.
-vdp sp vcmo pwl(0 0 {tpre-0.25u} 0 {tpre} {-vpre/2} {tpre+ncoarse*tclk} {-vfine/2}
+* The slicer reads the F outputs in the trim as in use. Their common mode sits
+* vcmf above vcmo (36 mV at tt and 27 mV at ss_cold in the chain), and from
+* reset release on they carry the filter's own DC, vfdc, drawn for each sample
+* uniformly over +-30 mV, the three sigma of the filter's DC at x5 (29 mV from
+* the light OTAs' offsets through the ladder's DC gains). The latch's own
+* offset adds to it, so a sample near the edge tests the trim range.
+.param vcmf=30m
+.param vfdc={aunif(0, 30m)}
+vcmf cmf vcmo {vcmf}
+vfp sf cmf pwl(0 0 {trst} 0 {trst+1n} {vfdc/2})
+vfn snf cmf pwl(0 0 {trst} 0 {trst+1n} {-vfdc/2})
+
+* Differential ramps through the detector model. With rst_n low the input
+* ramps over +-vpre around the latch's own threshold, in steps of 4 mV a clock
+* beyond +-vfine and 0.5 mV a clock inside it. It stays at vfdc for the trim and
+* ramps over +-vpost around vfdc in tramp after ready, so offset_mv is the
+* offset left at the decision with the filter's DC included.
+vdp sp sf pwl(0 0 {tpre-0.25u} 0 {tpre} {-vpre/2} {tpre+ncoarse*tclk} {-vfine/2}
 + {tpre+(ncoarse+nfine)*tclk} {vfine/2} {tpre+(2*ncoarse+nfine)*tclk} {vpre/2} {trst} 0
 + {tpost} 0 {tpost+tlead} {-vpost/2} {tpost+tlead+tramp} {vpost/2})
-vdn sn vcmo pwl(0 0 {tpre-0.25u} 0 {tpre} {vpre/2} {tpre+ncoarse*tclk} {vfine/2}
+vdn sn snf pwl(0 0 {tpre-0.25u} 0 {tpre} {vpre/2} {tpre+ncoarse*tclk} {vfine/2}
 + {tpre+(ncoarse+nfine)*tclk} {-vfine/2} {tpre+(2*ncoarse+nfine)*tclk} {-vpre/2} {trst} 0
 + {tpost} 0 {tpost+tlead} {vpost/2} {tpost+tlead+tramp} {-vpost/2})
 rdp sp inp 20k
@@ -61,8 +73,8 @@ xwip inp 0 cparasitic c=20f
 xwin inn 0 cparasitic c=20f
 
 * slicer under trim and its controller
-xsl vdd 0 inp inn vcmo pc cal cal_b ib_trim code0 code1 code2 code3 code4 half dec slicer
-xtc vdd 0 p2 rst_n dec code0 code1 code2 code3 code4 half cal cal_b ready wake trim_ctrl_cosim
+xsl vdd 0 inp inn pc ib_trim code0 code1 code2 code3 code4 half dec slicer
+xtc vdd 0 p2 rst_n dec code0 code1 code2 code3 code4 half cal sel sel_b ready wake trim_ctrl_cosim
 
 * next-stage loads
 xlw wake_b wake vdd 0 sg13g2_inv_1

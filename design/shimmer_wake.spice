@@ -7,6 +7,7 @@
 .include integ_f.spice
 .include integ_g.spice
 .include slicer.spice
+.include input_mux.spice
 .include trim_ctrl_cosim.spice
 
 .subckt shimmer_wake vdd vss vinp vinn clk rst_n wake ready
@@ -17,8 +18,11 @@ xref vdd vss vcmo vcmi vref
 xclk vdd vss clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b q p1q p1q_b p1qe p1qe_b p1nq p1nq_b
 + p1nqe p1nqe_b p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b pc clkgen
 
+* input select: vcmo until the trim is done
+xmux vdd vss vinp vinn vcmo sel sel_b ainp ainn input_mux
+
 * filter, each OTA output joined to its state net
-xfilt vdd vss vinp vinn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
+xfilt vdd vss ainp ainn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
 + p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b
 + p2q p2q_b p2qe p2qe_b p2nq p2nq_b p2nqe p2nqe_b
@@ -28,8 +32,8 @@ xfilt vdd vss vinp vinn vcmo vcmi ib_a ib_b ib_d ib_e ib_f ib_g
 + cmca cmcb cmcd cmce cmcf cmcg filter
 
 * slicer and trim
-xsl vdd vss x5p x5n vcmo pc cal cal_b ib_trim t0 t1 t2 t3 t4 th dec slicer
-xtc vdd vss p2 rst_n dec t0 t1 t2 t3 t4 th cal cal_b ready wake trim_ctrl_cosim
+xsl vdd vss x5p x5n pc ib_trim t0 t1 t2 t3 t4 th dec slicer
+xtc vdd vss p2 rst_n dec t0 t1 t2 t3 t4 th cal sel sel_b ready wake trim_ctrl_cosim
 
 * Estimated clock wire loads. A main phase runs along both halves of the
 * array (about 600 um of Metal3 at 0.08 fF/um), a qualified phase only to A.

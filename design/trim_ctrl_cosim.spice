@@ -1,5 +1,5 @@
 * trim controller in co-simulation
-.subckt trim_ctrl_cosim vdd vss clk rst_n dec code0 code1 code2 code3 code4 half cal cal_b ready wake
+.subckt trim_ctrl_cosim vdd vss clk rst_n dec code0 code1 code2 code3 code4 half cal sel sel_b ready wake
 
 * sample the inputs
 aadc [clk rst_n dec] [clk_d rst_n_d dec_d] trim_ctrl_adc
@@ -17,8 +17,10 @@ xb2 code2 code2_a vdd vss sg13g2_buf_1
 xb1 code1 code1_a vdd vss sg13g2_buf_1
 xb0 code0 code0_a vdd vss sg13g2_buf_1
 xbh half half_a vdd vss sg13g2_buf_1
-xbc cal cal_a vdd vss sg13g2_buf_2
-xbcb cal_b cal_a vdd vss sg13g2_inv_2
+xbc cal cal_a vdd vss sg13g2_buf_1
+* the filter's input select follows ready: vcmo through reset and the search
+xbs sel ready_a vdd vss sg13g2_buf_2
+xbsb sel_b ready_a vdd vss sg13g2_inv_2
 xbr ready ready_a vdd vss sg13g2_buf_1
 xbw wake wake_a vdd vss sg13g2_buf_1
 .ends
