@@ -30,3 +30,6 @@
 + +(vpre-vfine)*(abs(pre_b-(ncoarse+nfine)*tclk)-abs(pre_b-(2*ncoarse+nfine)*tclk)+ncoarse*tclk)/(2*ncoarse*tclk)'
 .meas tran v_pre param='(v_pre_a+v_pre_b)/2'
 .meas tran offset_pre_mv param='1000*abs(v_pre)'
+
+* filter DC that the sample's search saw
+.meas tran vfdc_mv param='1000*vfdc'
