@@ -74,7 +74,7 @@ def test_deck_names_every_part():
     assert ".include /h.spice" in text and ".include /n.spice" in text
     assert "vdd vdd 0 1.08\n" in text and "vsp sp 0 0.54\n" in text
     assert "rservop sfp servop 10meg noisy=0" in text
-    assert "xsl vdd 0 x5p x5n vcmo 0 " in text
+    assert "xsl vdd 0 x5p x5n 0 " in text
     assert text.count("noisy=0") == 3 + 8
     assert "xloadf" not in text and "xloada" in text
     with pytest.raises(MeasureError):
