@@ -13,9 +13,11 @@ vsn sn 0 sin({vdd/2} {-vamp/2} {fin})
 rsn sn vinn 20k
 csn vinn 0 1p
 
-* Clock and reset through kit buffers. Reset is released after 0.3 us,
-* because the filter states and CMFB controls start preset at their steady
-* state and the bias settles within 30 ns, so no minimum reset time applies.
+* Clock and reset through kit buffers. Reset is released after 0.3 us. The
+* filter starts preset at rest (states at zero, CMFB controls at their own
+* levels), and with no mismatch it carries no DC of its own, so neither the
+* power-up nor the DC settling that set the minimum reset time applies. The
+* filter's inputs sample vcmo until ready, so the tone enters a quiet filter.
 .param trst=0.3u
 vck ck0 0 pulse(0 {vdd} {tr0} 2n 2n {tclk/2-2n} {tclk})
 xbck clk ck0 vdd 0 sg13g2_buf_4

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import ladder, preset
-from .measure import (TONE_HZ, MeasureError, array_counts, read_wrdata, reference_db, sampled_output,
-                      tone_amplitude, whole_periods)
+from .measure import (TONE_HZ, MeasureError, array_counts, ladder_poles, read_wrdata, reference_db,
+                      sampled_output, tone_amplitude, tone_with_modes, whole_periods)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "agree.sp"
@@ -54,41 +54,6 @@ def check_log(log):
         if sign in log:
             line = next(line for line in log.splitlines() if sign in line)
             raise MeasureError(f"ngspice: {line.strip()}")
-
-
-def ladder_poles(counts):
-    """Poles of the integer-ratio ladder, one clock of the difference equations with no input."""
-    ratios = ladder.ratios_of(counts)
-    update = np.array([ladder.step(ratios, unit, 0.0, 0.0) for unit in np.eye(6)]).T
-    return np.linalg.eigvals(update)
-
-
-def tone_with_modes(instants, samples, freq, poles, limit=1e3):
-    """Peak amplitude of one tone fitted together with an offset and the decay of each pole.
-
-    A preset that misses the steady state leaves a transient made of the
-    filter's own modes, p^n in the clock index n. Fitting them beside the
-    tone keeps that transient out of the tone's amplitude over a short record.
-    """
-    instants, samples = np.asarray(instants, float), np.asarray(samples, float)
-    if len(samples) < 2:
-        raise MeasureError(f"{len(samples)} samples are too few for a tone fit")
-    clock = float(np.median(np.diff(instants)))
-    index = np.round((instants - instants[0]) / clock)
-    phase = 2 * np.pi * freq * instants
-    columns = [np.sin(phase), np.cos(phase), np.ones_like(phase)]
-    for pole in poles:
-        if pole.imag < -1e-12:
-            continue
-        decay = complex(pole) ** index
-        columns += [decay.real, decay.imag] if pole.imag > 1e-12 else [decay.real]
-    basis = np.column_stack(columns)
-    if len(samples) < basis.shape[1] + 2:
-        raise MeasureError(f"{len(samples)} samples are too few for a tone and {basis.shape[1] - 3} mode terms")
-    if not np.all(np.isfinite(basis)) or np.linalg.cond(basis) > limit:
-        raise MeasureError("the tone and the modes cannot be told apart over this record")
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return float(np.hypot(coefficients[0], coefficients[1]))
 
 
 def gain_of(data, netlist, vdd, stop, lead=LEAD_S, periods=PERIODS):

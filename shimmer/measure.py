@@ -211,20 +211,66 @@ def whole_periods(instants, start, freqs):
     return after[:keep]
 
 
+def ladder_poles(counts):
+    """Poles of the integer-ratio ladder, one clock of the difference equations with no input."""
+    ratios = ladder.ratios_of(counts)
+    update = np.array([ladder.step(ratios, unit, 0.0, 0.0) for unit in np.eye(6)]).T
+    return np.linalg.eigvals(update)
+
+
+def tone_with_modes(instants, samples, freq, poles, limit=1e3):
+    """Peak amplitude of one tone fitted together with an offset and the decay of each pole.
+
+    A preset that misses the steady state leaves a transient made of the
+    filter's own modes, p^n in the clock index n. Fitting them beside the
+    tone keeps that transient out of the tone's amplitude over a short record.
+    """
+    instants, samples = np.asarray(instants, float), np.asarray(samples, float)
+    if len(samples) < 2:
+        raise MeasureError(f"{len(samples)} samples are too few for a tone fit")
+    clock = float(np.median(np.diff(instants)))
+    index = np.round((instants - instants[0]) / clock)
+    phase = 2 * np.pi * freq * instants
+    columns = [np.sin(phase), np.cos(phase), np.ones_like(phase)]
+    for pole in poles:
+        if pole.imag < -1e-12:
+            continue
+        decay = complex(pole) ** index
+        columns += [decay.real, decay.imag] if pole.imag > 1e-12 else [decay.real]
+    basis = np.column_stack(columns)
+    if len(samples) < basis.shape[1] + 2:
+        raise MeasureError(f"{len(samples)} samples are too few for a tone and {basis.shape[1] - 3} mode terms")
+    if not np.all(np.isfinite(basis)) or np.linalg.cond(basis) > limit:
+        raise MeasureError("the tone and the modes cannot be told apart over this record")
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
 def chain(folder, netlist, vdd):
+    """Gain, wake period and power after ready.
+
+    The filter's inputs sample vcmo until ready, so the tone enters a quiet
+    filter there. The gain is fitted together with the ladder's own modes over
+    whole tone periods from ready on.
+    """
     names = ["x5p", "x5n", "p1", "wake", "ready", "sp", "sn", "idd"]
     time, waves = read_wrdata(Path(folder) / "chain.dat", names)
     period, ready_at, last_edge = wake_period(time, waves["wake"], waves["ready"], vdd, CHAIN_WAKE_PERIODS)
     instants, output = sampled_output(time, waves, vdd)
     window = whole_periods(instants, ready_at, [TONE_HZ])
     inside = np.isin(instants, window)
-    gain = tone_amplitude(instants[inside], output[inside], TONE_HZ)
+    poles = ladder_poles(array_counts(netlist))
+    gain = tone_with_modes(instants[inside], output[inside], TONE_HZ, poles)
+    plain = tone_amplitude(instants[inside], output[inside], TONE_HZ)
     source = tone_amplitude(time, waves["sp"] - waves["sn"], TONE_HZ)
+    if not gain > 0 or not source > 0:
+        raise MeasureError("no tone at the F output or the source")
     gain_db = 20 * np.log10(gain / source)
     ref = reference_db(netlist, TONE_HZ)
     power = mean_power(time, waves["idd"], vdd, ready_at, time[-1])
     return {
         "gain_db": gain_db,
+        "plain_gain_db": 20 * np.log10(plain / source),
         "ref_gain_db": ref,
         "gain_err_db": abs(gain_db - ref),
         "wake_period_us": period * 1e6,

@@ -31,11 +31,17 @@ def square(time, period, start, level=VDD):
     return np.where((time >= start) & (((time - start) % period) < period / 2), level, 0.0)
 
 
-def write_chain(folder, gain, amplitude=0.05, wake_period=2.5e-6, ready_at=8e-6, current=-1e-3):
+def write_chain(folder, gain, amplitude=0.05, wake_period=2.5e-6, ready_at=8e-6, current=-1e-3, mode=None):
     time = np.arange(0, 21e-6, 0.5e-9)
     clock = square(time, CLOCK, 20e-9)
     source = amplitude * np.sin(2 * np.pi * 400e3 * time)
     output = gain * amplitude * np.sin(2 * np.pi * 400e3 * time + 1.0)
+    if mode is not None:
+        # add a decaying mode from ready on, held from one clock to the next
+        pole, size = mode
+        index = np.floor((time - 20e-9 - ready_at) / CLOCK) + 1
+        decay = np.where(index >= 0, size * np.real(complex(pole) ** np.clip(index, 0, None)), 0.0)
+        output = output + decay
     wake = np.where(time > ready_at, square(time, wake_period, 0.3e-6), 0.0)
     wake = np.where(time < ready_at, square(time, 1e-6, 0.0), wake)
     ready = np.where(time > ready_at, VDD, 0.0)
@@ -132,6 +138,17 @@ def test_chain_known_answer(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.2, rel=1e-6)
     write_chain(tmp_path, 10 ** ((reference - 0.4) / 20))
     assert measure.chain(tmp_path, netlist, VDD)["gain_err_db"] == pytest.approx(0.4, abs=0.005)
+
+
+def test_chain_fits_the_filter_modes_after_ready(tmp_path):
+    print("chain gain with the slowest ladder mode ringing from ready")
+    netlist = paper_netlist(tmp_path)
+    reference = measure.reference_db(netlist, 400e3)
+    slowest = max(measure.ladder_poles(measure.array_counts(netlist)), key=lambda pole: (abs(pole), pole.imag))
+    write_chain(tmp_path, 10 ** ((reference + 0.2) / 20), mode=(slowest, 0.03))
+    figures = measure.chain(tmp_path, netlist, VDD)
+    assert figures["gain_err_db"] == pytest.approx(0.2, abs=0.005)
+    assert abs(figures["plain_gain_db"] - figures["gain_db"]) > 0.05
 
 
 def test_missing_and_garbled_records(tmp_path):
