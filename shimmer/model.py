@@ -37,6 +37,19 @@ SWITCHED = {
 }
 UNSWITCHED = {"a": ("a4",), "b": (), "d": ("d1", "d2"), "e": (), "f": ("f3",), "g": ()}
 INTEGRATORS = ladder.DENOMINATORS
+OTA_KIND = {"a": "strong", "b": "light", "d": "strong", "e": "light", "f": "strong", "g": "light"}
+
+# Trim search: from the top of five bits, five votes a bit after one start clock,
+# then the half step. The code 01111 with the half step is the DAC's zero.
+TRIM_BITS = 5
+TRIM_VOTES = 5
+CLOCK_S = 1 / ladder.CLOCK_HZ
+# The filter counts from the end of its power-up (powerup testbench at ss_cold),
+# and rst_n rises the minimum reset time after the supply.
+POWERUP_S = 3e-6
+RESET_S = 30e-6
+# The DC at x5 counts as settled once three sigma of it lies within a tenth of slicer_offset's 2.5 mV
+DC_SETTLED_V = 0.25e-3
 
 
 @dataclass
@@ -54,6 +67,8 @@ class Blocks:
     noise_v2: dict = field(default_factory=lambda: dict.fromkeys(INTEGRATORS, 0.0))
     trim_step_v: float = 0.0
     temp_c: float = 27.0
+    ota_offset_v: dict = field(default_factory=lambda: {"strong": 0.0, "light": 0.0})
+    latch_offset_v: float = 0.0
 
     def __post_init__(self):
         for name in ("gain_db", "settle_error", "noise_v2"):
@@ -68,6 +83,9 @@ class Blocks:
             raise ValueError("a settling error or noise variance is not finite")
         if min(self.noise_v2.values()) < 0 or self.trim_step_v < 0:
             raise ValueError("a noise variance or trim step is negative")
+        offsets = [*self.ota_offset_v.values(), self.latch_offset_v]
+        if sorted(self.ota_offset_v) != ["light", "strong"] or not all(np.isfinite(v) and v >= 0 for v in offsets):
+            raise ValueError("the offsets must be finite rms values of the strong and light OTAs and the latch")
 
 
 def ideal_blocks():
@@ -167,6 +185,117 @@ def monte_carlo(capacitor, counts, blocks, unswitched=None, samples=SAMPLES, see
         result = figures(ratios, blocks, unswitched)
         margins[k], stops[k] = result["window_margin_db"], result["stop_db"]
     return margins, stops
+
+
+# Offset at the decision
+
+def clock_update(ratios):
+    """The ladder's states one clock on from each unit state, with no input (column k from state k)."""
+    return np.array([ladder.step(ratios, unit, 0.0, 0.0) for unit in np.eye(6)]).T
+
+
+def offset_drive(ratios, name):
+    """Charge, over the integrating capacitor, that an input offset of 1 V adds to its state each clock.
+
+    Every switched branch sees the offset as a DC input, because its top plate
+    samples vcmi and then meets the summing node at vcmi plus the offset. An
+    unswitched branch stays on the summing node and sees no change.
+    """
+    drive = np.zeros(6)
+    drive[INTEGRATORS.index(name)] = sum(count * ratios[key] for key, count in SWITCHED[name].items())
+    return drive
+
+
+def dc_gains(ratios):
+    """DC at x5 for 1 V of input offset at each integrator, from the steady state x = U x + drive."""
+    update = clock_update(ratios)
+    return {name: float(np.linalg.solve(np.eye(6) - update, offset_drive(ratios, name))[4]) for name in INTEGRATORS}
+
+
+def dc_responses(ratios, clocks):
+    """x5 at each clock for 1 V of offset at each integrator, the filter starting from rest at clock 0."""
+    update = clock_update(ratios)
+    responses = {}
+    for name in INTEGRATORS:
+        drive, state = offset_drive(ratios, name), np.zeros(6)
+        trace = np.empty(clocks)
+        for clock in range(clocks):
+            state = update @ state + drive
+            trace[clock] = state[4]
+        responses[name] = trace
+    return responses
+
+
+def dc_settle_time(ratios, blocks, horizon=800, settled=DC_SETTLED_V):
+    """Time from rest after which three sigma of x5's DC, every OTA at its rms offset, stays settled."""
+    finals = dc_gains(ratios)
+    error = np.sqrt(sum((3 * blocks.ota_offset_v[OTA_KIND[name]] * (trace - finals[name])) ** 2
+                        for name, trace in dc_responses(ratios, horizon).items()))
+    outside = np.nonzero(error > settled)[0]
+    if len(outside) and outside[-1] == horizon - 1:
+        raise MeasureError(f"the DC at x5 is not settled after {horizon} clocks")
+    return (outside[-1] + 2) * CLOCK_S if len(outside) else CLOCK_S
+
+
+def trim_level(code, half, step):
+    """Threshold shift of the trim DAC, zero at the code 01111 with the half step."""
+    return (code + 0.5 * half - (2 ** (TRIM_BITS - 1) - 0.5)) * step
+
+
+def trim_search(offset_at, step):
+    """The search of the controller on an offset that may still move; returns the final threshold shift.
+
+    offset_at(k) is the offset seen at decision clock k. A bit is cleared when
+    three of its five votes find the shift above the offset, so the search ends
+    just below it, and the half step is then added.
+    """
+    code, clock = 2 ** (TRIM_BITS - 1), 1
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        highs = 0
+        for _ in range(TRIM_VOTES):
+            highs += trim_level(code, 0, step) > offset_at(clock)
+            clock += 1
+        if highs >= 3:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return trim_level(code, 1, step)
+
+
+def largest_magnitude(values):
+    """The largest magnitude among signed values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no offsets, or an offset that is not a number")
+    return float(np.max(np.abs(values)))
+
+
+def decision_offsets(ratios, blocks, samples=SAMPLES, seed=SEED, reset_s=RESET_S, powerup_s=POWERUP_S, noise_v=0.0):
+    """Offset left at the decision, referred to x5, for each mismatch sample.
+
+    Each OTA's offset is drawn from the rms of its kind and carried to x5 along
+    the ladder's DC response from rest, the latch's offset is added, and the
+    trim searches on that sum from the release of rst_n, each vote with the
+    filter's noise. What is left against the settled sum is the offset at the
+    decision.
+    """
+    rng = np.random.default_rng(seed)
+    start = int(round((reset_s - powerup_s) / CLOCK_S))
+    if start < 0:
+        raise MeasureError("the reset time is shorter than the power-up")
+    horizon = start + TRIM_BITS * TRIM_VOTES + 2
+    responses = dc_responses(ratios, horizon)
+    finals = dc_gains(ratios)
+    left, settled = np.empty(samples), np.empty(samples)
+    for sample in range(samples):
+        drawn = {name: blocks.ota_offset_v[OTA_KIND[name]] * rng.standard_normal() for name in INTEGRATORS}
+        latch = blocks.latch_offset_v * rng.standard_normal()
+        trace = latch + sum(drawn[name] * responses[name] for name in INTEGRATORS)
+        votes = noise_v * rng.standard_normal(horizon)
+        shift = trim_search(lambda clock: trace[start + clock] + votes[start + clock], blocks.trim_step_v)
+        settled[sample] = latch + sum(drawn[name] * finals[name] for name in INTEGRATORS)
+        left[sample] = settled[sample] - shift
+    return left, settled
 
 
 # Noise
@@ -313,17 +442,21 @@ def run_trim_step(header, netlist, folder):
 
 def run_blocks(header, netlist, folder, vdd, temp_c):
     """Every block parameter of the model at the corner that the header loads."""
-    from . import ota_blocks
+    from . import offsets, ota_blocks
 
     folder = Path(folder)
     gains = ota_blocks.dc_gain(header, netlist, folder / "gain", vdd)
     noise = ota_blocks.noise(header, netlist, folder / "noise", vdd)
+    ota = offsets.ota_offsets(header, netlist, folder / "ota_offset")
+    latch = offsets.latch_offsets(header, netlist, folder / "latch_offset", vdd)
     return Blocks(
         gain_db={name: float(gains[name]) for name in INTEGRATORS},
         settle_error=run_settle(header, netlist, folder / "settle", vdd),
         noise_v2={name: float(noise[name]["output_v2"]) for name in INTEGRATORS},
         trim_step_v=run_trim_step(header, netlist, folder / "trim_step"),
         temp_c=temp_c,
+        ota_offset_v={kind: float(np.sqrt(np.mean(values ** 2))) for kind, values in ota.items()},
+        latch_offset_v=float(np.sqrt(np.mean(latch ** 2))),
     )
 
 
@@ -362,6 +495,21 @@ def evaluate(capacitor, unswitched, counts, blocks, samples=SAMPLES, seed=SEED):
         "residual_offset_rms_mv": blocks.trim_step_v / np.sqrt(12) * 1e3,
     })
     result["guard_needed_db"] = max(result["gain_cost_db"], 0.0) + 3 * spread
+    # every vote sees the whole sampled noise at x5, not the passband's alone
+    vote_noise = output_noise(ratios, capacitor, blocks, unswitched, band=(1e3, ladder.CLOCK_HZ / 2))
+    left, settled = decision_offsets(ratios, blocks, samples, seed, noise_v=vote_noise)
+    gains = dc_gains(ratios)
+    result.update({
+        "decision_offset_mv": largest_magnitude(left) * 1e3,
+        "decision_offset_rms_mv": float(np.sqrt(np.mean(left ** 2))) * 1e3,
+        "filter_dc_mv": 3e3 * float(np.sqrt(sum((gains[name] * blocks.ota_offset_v[OTA_KIND[name]]) ** 2
+                                                 for name in INTEGRATORS))),
+        "path_offset_mv": float(np.max(np.abs(settled))) * 1e3,
+        "trim_range_mv": (2 ** (TRIM_BITS - 1) - 0.25) * blocks.trim_step_v * 1e3,
+        "dc_settle_us": dc_settle_time(ratios, blocks) * 1e6,
+        "dc_gains": gains,
+        "vote_noise_uv": vote_noise * 1e6,
+    })
     return result
 
 
@@ -380,8 +528,20 @@ def report(result, blocks, samples=SAMPLES):
     print(f"model: slicer residual after trim within +-{result['residual_offset_mv']:.2f} mV "
           f"({result['residual_offset_rms_mv']:.2f} mV rms, uniform over half a step)")
     print("model: noise_uv is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis")
+    gains = result["dc_gains"]
+    print("model: DC at x5 for 1 V of OTA offset: " + ", ".join(f"{name.upper()} {gains[name]:+.3f}" for name in INTEGRATORS)
+          + f"; OTA offsets {blocks.ota_offset_v['strong'] * 1e3:.2f} mV rms strong and "
+          f"{blocks.ota_offset_v['light'] * 1e3:.2f} mV rms light, latch {blocks.latch_offset_v * 1e3:.2f} mV rms "
+          "(block mismatch runs)")
+    print(f"model: filter DC at x5 {result['filter_dc_mv']:.1f} mV at three sigma, largest sum with the latch "
+          f"{result['path_offset_mv']:.1f} mV against a trim range of +-{result['trim_range_mv']:.1f} mV")
+    print(f"model: three sigma of the DC at x5 settles within {DC_SETTLED_V * 1e3:.2f} mV {result['dc_settle_us']:.1f} us "
+          f"from rest; the search starts {RESET_S * 1e6:.0f} us after the supply, the filter {POWERUP_S * 1e6:.0f} us after it")
+    print(f"model: offset at the decision after trim {result['decision_offset_mv']:.2f} mV at most, "
+          f"{result['decision_offset_rms_mv']:.2f} mV rms, over {samples} samples with {result['vote_noise_uv']:.0f} uV rms "
+          "of noise in each vote")
     for name in ("window_margin_db", "stop_db", "dev_db", "noise_uv", "guard_needed_db", "margin_3sigma_db",
-                 "yield_both", "residual_offset_mv"):
+                 "yield_both", "residual_offset_mv", "decision_offset_mv", "filter_dc_mv", "dc_settle_us"):
         print(f"{name} = {result[name]:.6g}")
 
 

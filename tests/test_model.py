@@ -312,3 +312,95 @@ def test_ladder_ratios_of_equal_capacitors():
     capacitor = {k: float(v) for k, v in ladder.PAPER_SET.items()}
     capacitor |= {"a1d": 1.0, "a1x": 1.0, "a1y": 1.0}
     assert array_window.ladder_ratios(capacitor) == pytest.approx(PAPER)
+
+
+def offset_blocks(strong=0.0, light=0.0, latch=0.0, step=3e-3):
+    blocks = blocks_with()
+    blocks.ota_offset_v = {"strong": strong, "light": light}
+    blocks.latch_offset_v = latch
+    blocks.trim_step_v = step
+    return blocks
+
+
+def test_dc_gains_match_a_clock_by_clock_run_to_steady_state():
+    print("DC at x5 from each integrator's offset against the difference equations run to rest")
+    gains = model.dc_gains(PAPER)
+    for name, index in (("b", 1), ("e", 3), ("g", 5)):
+        state = np.zeros(6)
+        drive = sum(count * PAPER[key] for key, count in model.SWITCHED[name].items())
+        for _ in range(4000):
+            state = ladder.step(PAPER, state, 0.0, 0.0)
+            state[index] += drive
+        assert gains[name] == pytest.approx(state[4], rel=1e-6)
+    assert all(abs(gains[name]) < 1e-9 for name in "adf")
+    assert abs(gains["e"]) > 1 and abs(gains["g"]) > 1
+
+
+def test_trim_search_ends_within_half_a_step_of_a_still_offset():
+    print("the search on still offsets across the trim range")
+    step = 3e-3
+    for offset in np.linspace(-45e-3, 45e-3, 181):
+        left = offset - model.trim_search(lambda clock: offset, step)
+        assert abs(left) <= step / 2 + 1e-12
+    # a first decision above the offset clears the top bit
+    assert model.trim_search(lambda clock: -10e-3, step) < 0
+    assert model.trim_search(lambda clock: 10e-3, step) > 0
+
+
+def test_trim_search_clips_beyond_its_range():
+    print("an offset beyond the range leaves the end code's shift")
+    step = 3e-3
+    assert model.trim_search(lambda clock: 80e-3, step) == pytest.approx(model.trim_level(31, 1, step))
+    assert model.trim_search(lambda clock: -80e-3, step) == pytest.approx(model.trim_level(0, 1, step))
+    assert model.trim_level(15, 1, step) == 0
+
+
+def test_trim_search_follows_the_majority_of_each_bit():
+    print("two stray votes of five do not turn a bit")
+    step = 3e-3
+    clean = model.trim_search(lambda clock: 7e-3, step)
+    stray = model.trim_search(lambda clock: 7e-3 + (-0.2 if clock % 5 in (1, 3) else 0.0), step)
+    assert stray == pytest.approx(clean)
+
+
+def test_decision_offsets_of_a_quiet_path_lie_within_half_a_step():
+    print("no offsets and no noise leave the half step at most")
+    left, settled = model.decision_offsets(PAPER, offset_blocks(), samples=20)
+    assert np.all(np.abs(left) <= 1.5e-3 + 1e-12) and np.all(settled == 0)
+
+
+def test_decision_offsets_grow_with_an_early_release():
+    print("a release before the DC has settled leaves more offset")
+    blocks = offset_blocks(strong=0.5e-3, light=2e-3, latch=4e-3)
+    late, _ = model.decision_offsets(PAPER, blocks, samples=200, reset_s=40e-6)
+    early, _ = model.decision_offsets(PAPER, blocks, samples=200, reset_s=4e-6)
+    assert model.largest_magnitude(late) <= 1.5e-3 + 1e-9
+    assert model.largest_magnitude(early) > 2 * model.largest_magnitude(late)
+    with pytest.raises(MeasureError):
+        model.decision_offsets(PAPER, blocks, samples=2, reset_s=1e-6)
+
+
+def test_largest_magnitude_in_both_orders():
+    print("the largest magnitude whatever its sign and place")
+    assert model.largest_magnitude([-2e-3, 1e-3]) == 2e-3
+    assert model.largest_magnitude([1e-3, -2e-3]) == 2e-3
+    assert model.largest_magnitude([3e-3, -2e-3]) == 3e-3
+    for bad in ([], [np.nan, 1e-3]):
+        with pytest.raises(MeasureError):
+            model.largest_magnitude(bad)
+
+
+def test_dc_settle_time_grows_with_the_offsets():
+    print("the DC settling time of larger offsets is longer, of none a clock")
+    assert model.dc_settle_time(PAPER, offset_blocks()) == model.CLOCK_S
+    small = model.dc_settle_time(PAPER, offset_blocks(light=0.5e-3))
+    large = model.dc_settle_time(PAPER, offset_blocks(light=5e-3))
+    assert model.CLOCK_S < small < large
+
+
+def test_blocks_refuse_a_negative_or_missing_offset():
+    print("offsets must be rms values of both OTA kinds")
+    with pytest.raises(ValueError):
+        model.Blocks(gain_db=dict.fromkeys(model.INTEGRATORS, 80.0), ota_offset_v={"strong": 1e-3})
+    with pytest.raises(ValueError):
+        model.Blocks(gain_db=dict.fromkeys(model.INTEGRATORS, 80.0), latch_offset_v=-1e-3)
