@@ -1,5 +1,5 @@
 shimmer-wake settle: one clock with both phases held for 1 us
-.include $ROOT/design/shimmer_wake.spice
+.include $ROOT/benches/filter_alone.inc
 .include $ROOT/build/bench/settle_preset.spice
 
 * supply
@@ -16,15 +16,25 @@ csn vinn 0 1p
 * p1 (B, E, G transfer) and then p2 (A, D, F transfer) held for 1 us each
 vck ck0 0 pwl(0 0 {tr0} 0 {tr0+2n} {vdd} {tr0+1u} {vdd} {tr0+1u+2n} 0 {tr0+2u} 0 {tr0+2u+2n} {vdd})
 xbck clk ck0 vdd 0 sg13g2_buf_4
-vrs rs0 0 0
-xbrs rst_n rs0 vdd 0 sg13g2_buf_1
 
-* macro
-xdut vdd 0 vinp vinn clk rst_n wake ready shimmer_wake
+* The input step must reach A, so the top cell runs without its controller,
+* with the input select high and the trim inputs at code 00000 from the kit
+* cells that buffer them in the top cell.
+vlo lo 0 0
+xbs sel vdd vdd 0 sg13g2_buf_2
+xbsb sel_b vdd vdd 0 sg13g2_inv_2
+xbt0 t0 lo vdd 0 sg13g2_buf_1
+xbt1 t1 lo vdd 0 sg13g2_buf_1
+xbt2 t2 lo vdd 0 sg13g2_buf_1
+xbt3 t3 lo vdd 0 sg13g2_buf_1
+xbt4 t4 lo vdd 0 sg13g2_buf_1
+xbth th lo vdd 0 sg13g2_buf_1
 
-* next-stage loads
-xlw wake_b wake vdd 0 sg13g2_inv_1
-xlr ready_b ready vdd 0 sg13g2_inv_1
+* filter and slicer
+xdut vdd 0 vinp vinn clk sel sel_b t0 t1 t2 t3 t4 th dec filter_alone
+
+* decision load, the controller's input in the top cell
+xld dec_b dec vdd 0 sg13g2_inv_1
 
 .include filter_preset.inc
 

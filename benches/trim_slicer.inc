@@ -37,7 +37,9 @@ vie ib_e 0 0
 vif ib_f 0 0
 vig ib_g 0 0
 
-* rst_n is held low for the untrimmed offset and released after it
+* rst_n is held low for the untrimmed offset and released after it. The
+* filter's DC enters here already settled at the release, so the minimum reset
+* time, which waits for that DC in the macro, does not apply.
 irst 0 rst_src pwl(0 0 {trst} 0 {trst+1n} {vdd/50})
 rrst rst_src 0 50
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1

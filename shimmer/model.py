@@ -497,11 +497,14 @@ def evaluate(capacitor, unswitched, counts, blocks, samples=SAMPLES, seed=SEED):
     result["guard_needed_db"] = max(result["gain_cost_db"], 0.0) + 3 * spread
     # every vote sees the whole sampled noise at x5, not the passband's alone
     vote_noise = output_noise(ratios, capacitor, blocks, unswitched, band=(1e3, ladder.CLOCK_HZ / 2))
-    left, settled = decision_offsets(ratios, blocks, samples, seed, noise_v=vote_noise)
+    left, settled = decision_offsets(ratios, blocks, samples, seed)
+    noisy, _ = decision_offsets(ratios, blocks, samples, seed, noise_v=vote_noise)
     gains = dc_gains(ratios)
     result.update({
         "decision_offset_mv": largest_magnitude(left) * 1e3,
         "decision_offset_rms_mv": float(np.sqrt(np.mean(left ** 2))) * 1e3,
+        "decision_offset_noise_mv": largest_magnitude(noisy) * 1e3,
+        "decision_offset_noise_rms_mv": float(np.sqrt(np.mean(noisy ** 2))) * 1e3,
         "filter_dc_mv": 3e3 * float(np.sqrt(sum((gains[name] * blocks.ota_offset_v[OTA_KIND[name]]) ** 2
                                                  for name in INTEGRATORS))),
         "path_offset_mv": float(np.max(np.abs(settled))) * 1e3,
@@ -538,10 +541,12 @@ def report(result, blocks, samples=SAMPLES):
     print(f"model: three sigma of the DC at x5 settles within {DC_SETTLED_V * 1e3:.2f} mV {result['dc_settle_us']:.1f} us "
           f"from rest; the search starts {RESET_S * 1e6:.0f} us after the supply, the filter {POWERUP_S * 1e6:.0f} us after it")
     print(f"model: offset at the decision after trim {result['decision_offset_mv']:.2f} mV at most, "
-          f"{result['decision_offset_rms_mv']:.2f} mV rms, over {samples} samples with {result['vote_noise_uv']:.0f} uV rms "
-          "of noise in each vote")
+          f"{result['decision_offset_rms_mv']:.2f} mV rms, over {samples} mismatch samples")
+    print(f"model: with {result['vote_noise_uv']:.0f} uV rms of the filter's sampled noise in each vote, "
+          f"{result['decision_offset_noise_mv']:.2f} mV at most and {result['decision_offset_noise_rms_mv']:.2f} mV rms")
     for name in ("window_margin_db", "stop_db", "dev_db", "noise_uv", "guard_needed_db", "margin_3sigma_db",
-                 "yield_both", "residual_offset_mv", "decision_offset_mv", "filter_dc_mv", "dc_settle_us"):
+                 "yield_both", "residual_offset_mv", "decision_offset_mv", "decision_offset_noise_mv", "filter_dc_mv",
+                 "dc_settle_us"):
         print(f"{name} = {result[name]:.6g}")
 
 

@@ -13,9 +13,11 @@ GROUPS = 8
 LATCHES = 6
 SEED = 20261225
 
-# Latch ramp: 2 mV a clock over +-24 mV, around F's output common mode
-CLOCK_S = 250e-9
-START_S = 1.5e-6
+# Latch ramp: 2 mV a clock over +-24 mV, around F's output common mode. The
+# inputs come from ideal sources, so an 8 MHz clock reads the same threshold
+# as the macro's 4 MHz in half the run.
+CLOCK_S = 125e-9
+START_S = 0.3e-6
 RAMP_V = 48e-3
 RAMP_CLOCKS = 24
 COMMON_SHIFT_V = 30e-3
@@ -109,8 +111,9 @@ def latch_deck(header, netlist, latches=LATCHES):
     """Latch and trim DAC copies at the DAC's balanced code, read by one slow ramp at F's common mode."""
     stop = START_S + (RAMP_CLOCKS + 2) * CLOCK_S
     lines = ["Latch offsets with mismatch", f".include {header}", f".include {netlist}", ".param mc_mm_switch=1",
-             "vdd vdd 0 pwl(0 0 1u {vdd})", "xref vdd 0 vcmo vcmi vref",
-             "iclk 0 clk_src pulse(0 {vdd/50} 1u 200p 200p 124.8n 250n)", "rclk clk_src 0 50",
+             "vdd vdd 0 {vdd}", "xref vdd 0 vcmo vcmi vref",
+             f"iclk 0 clk_src pulse(0 {{vdd/50}} {CLOCK_S:g} 200p 200p {CLOCK_S / 2 - 200e-12:g} {CLOCK_S:g})",
+             "rclk clk_src 0 50",
              "xbclk clk clk_src vdd 0 sg13g2_buf_2",
              f"vcm cm vcmo {COMMON_SHIFT_V:g}",
              f"vdp inp cm pwl(0 {-RAMP_V / 4:g} {START_S:g} {-RAMP_V / 4:g} {START_S + RAMP_CLOCKS * CLOCK_S:g} {RAMP_V / 4:g})",
