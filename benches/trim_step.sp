@@ -3,7 +3,7 @@ slicer trim step and range
 
 .param tclk=250n
 .param tchar=1.5u
-.param tsweep=6.875u
+.param tsweep=13.75u
 .param vstart=25m
 .param vspan=55m
 
@@ -32,8 +32,7 @@ vig ib_g 0 0
 
 * Code 00000 with the half step off while the input ramps up through the
 * threshold, then code 11111 with the half step on while it ramps down, both by
-* 2 mV a clock. The two thresholds lie 31.5 steps apart, so a clock of ramp
-* is 0.06 mV of step.
+* 1 mV a clock. The two thresholds lie 31.5 steps apart.
 icode 0 code_src pwl(0 0 {tchar+tsweep+0.1u} 0 {tchar+tsweep+0.1u+1n} {vdd/50})
 rcode code_src 0 50
 xbc code code_src vdd 0 sg13g2_buf_1
