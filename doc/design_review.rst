@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model, the tone testbenches and the controller's stock flow gave M1 to M6. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
+The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model, the tone testbenches and the controller's stock flow gave M1 to M6. A reading of the whole circuit across its blocks gave V7 to V9, and the model of the trim search T3. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +198,23 @@ The plan was reviewed before design work by working concrete cases through it by
      - Not found yet. The settling error 100 ns into the transfer is 4e-4 at ss_cold. The input sampling through the detector's 20 kOhm is not the cause either: the agree deck with a 50 mV DC input in place of the tone (two changed lines, run at 9415c98 outside the project's testbenches) reads the input 1.2% low at tt and 1.4% low at ss_cold 10 ns before p1 falls, nearly the same at both corners. The model leaves out whatever makes the difference.
      - agree at every corner
 
+   * - V7
+     - Each OTA's input offset enters every switched branch of its integrator as a DC input. The ladder's DC response carries it to x5 with gains of +3.27 from E, -4.06 from G and -0.21 from B (zero from A, D and F). The light OTAs carry 1.64 mV rms of offset at tt (24 copies with mismatch in the model's block run at 24f07e9), so x5 holds 25.7 mV of DC at three sigma, ten times slicer_offset's 2.5 mV. The first design trimmed the latch with its inputs shorted to vcmo and so never saw that DC, and no testbench ran the filter with mismatch.
+     - serious
+     - The whole path is trimmed. Through reset and the search the filter's A inputs sample vcmo (design/input_mux.spice, selected by ready through kit buffers), and the latch reads the F outputs directly with no calibration switches, so the search cancels the filter's DC and the latch's offset together at F's own common mode. It was chosen over offset-compensated B, E and G because those would need offset-storage capacitors (a new array and layout), would have to earn their settling margin again, and would still leave the latch trimmed at vcmo (V8) and the residue of each auto-zero. The cost is a longer minimum reset time (V9) and a larger trim correction: the largest sum of the filter's DC and the latch's offset is 34.2 mV against a trim range of +-48.5 mV at tt. The model puts the offset at the decision after trim at 1.57 mV at most over 400 mismatch samples at tt. reject and settle now run the top cell without its controller with the input select high, and the chain's tone enters a quiet filter at ready.
+     - decision_offset row (model, every corner); trim testbench with the filter's DC drawn over +-30 mV for each sample at F's common mode (benches/trim_slicer.inc); make macro_offset (whole macro with mismatch from a dead supply, doc/macro_offset.md)
+   * - V8
+     - The latch was trimmed with both inputs at vcmo and used at F's output common mode, 36 mV above vcmo at tt, where its offset and step differ.
+     - moderate
+     - The whole-path trim of V7 trims the latch at F's own common mode. The trim testbench holds its input 30 mV above vcmo, and the model's latch copies are read there too.
+     - trim testbench (slicer_offset), model (decision_offset)
+   * - V9
+     - No testbench started the filter from a dead supply, so the time that its common modes and vcmo take to recover, and the time that x5's DC takes to settle before the search, were not known, and the minimum reset time given to the user was a guess.
+     - moderate
+     - The powerup testbench starts the filter, clocks, bias and references from a dead supply with no preset, and prints when vcmo, vcmi and every output common mode stay within 5 mV of their final values (doc/powerup.md). The model gives the DC settling: three sigma of x5's DC stays within 0.25 mV 24.0 us after the filter starts (tt). The minimum reset time is 30 us after the supply and clock are up, and the model's decision offset is computed with the search starting there.
+     - make powerup (outside CI, doc/powerup.md), model (dc_settle_us), make macro_offset
+   * - T3
+     - The search decides each bit by five votes on x5, and x5 carries the filter's sampled noise, 1.02 mV rms at tt in the model. The model's search with that noise in every vote leaves up to 2.93 mV at the decision over 400 samples at tt (1.11 mV rms), against 1.57 mV without noise.
+     - moderate
+     - Not fixed. Seven votes a bit would fit the 40-clock limit (36 clocks) and would need a change of the controller. The figure is printed as the stretch row decision_offset_noise.
+     - model (decision_offset_noise), trim_noise on signoff/pending

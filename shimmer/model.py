@@ -44,10 +44,11 @@ OTA_KIND = {"a": "strong", "b": "light", "d": "strong", "e": "light", "f": "stro
 TRIM_BITS = 5
 TRIM_VOTES = 5
 CLOCK_S = 1 / ladder.CLOCK_HZ
-# The filter counts from the end of its power-up (powerup testbench at ss_cold),
-# and rst_n rises the minimum reset time after the supply.
-POWERUP_S = 3e-6
-RESET_S = 30e-6
+# The filter counts from the end of its power-up, 7 us after a 1 us supply ramp
+# at ss_cold (make powerup), and rst_n rises the minimum reset time after the
+# supply starts: that power-up and the DC settling of about 24 us, rounded up.
+POWERUP_S = 8e-6
+RESET_S = 35e-6
 # The DC at x5 counts as settled once three sigma of it lies within a tenth of slicer_offset's 2.5 mV
 DC_SETTLED_V = 0.25e-3
 

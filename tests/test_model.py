@@ -372,12 +372,12 @@ def test_decision_offsets_of_a_quiet_path_lie_within_half_a_step():
 def test_decision_offsets_grow_with_an_early_release():
     print("a release before the DC has settled leaves more offset")
     blocks = offset_blocks(strong=0.5e-3, light=2e-3, latch=4e-3)
-    late, _ = model.decision_offsets(PAPER, blocks, samples=200, reset_s=40e-6)
-    early, _ = model.decision_offsets(PAPER, blocks, samples=200, reset_s=4e-6)
+    late, _ = model.decision_offsets(PAPER, blocks, samples=200, reset_s=40e-6, powerup_s=3e-6)
+    early, _ = model.decision_offsets(PAPER, blocks, samples=200, reset_s=4e-6, powerup_s=3e-6)
     assert model.largest_magnitude(late) <= 1.5e-3 + 1e-9
     assert model.largest_magnitude(early) > 2 * model.largest_magnitude(late)
     with pytest.raises(MeasureError):
-        model.decision_offsets(PAPER, blocks, samples=2, reset_s=1e-6)
+        model.decision_offsets(PAPER, blocks, samples=2, reset_s=1e-6, powerup_s=3e-6)
 
 
 def test_largest_magnitude_in_both_orders():
