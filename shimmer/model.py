@@ -247,7 +247,7 @@ def trim_search(offset_at, step):
     """The search of the controller on an offset that may still move; returns the final threshold shift.
 
     offset_at(k) is the offset seen at decision clock k. A bit is cleared when
-    three of its five votes find the shift above the offset, so the search ends
+    a majority of its votes find the shift above the offset, so the search ends
     just below it, and the half step is then added.
     """
     code, clock = 2 ** (TRIM_BITS - 1), 1
@@ -256,7 +256,7 @@ def trim_search(offset_at, step):
         for _ in range(TRIM_VOTES):
             highs += trim_level(code, 0, step) > offset_at(clock)
             clock += 1
-        if highs >= 3:
+        if highs > TRIM_VOTES // 2:
             code &= ~(1 << bit)
         if bit:
             code |= 1 << (bit - 1)
