@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings clean
 
-all: deps tables ratio array rtl presets
+all: deps ratio array rtl presets
 
 # Install the Python packages and check the installed tools
 deps: build/.deps tools

@@ -105,3 +105,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Gain read on the p1 edge.** chain and reject read the F output at the crossing of p1's falling edge, where the slicer's kickback moves it by up to 0.5 mV with the signal. The reading then sat 0.11 to 0.18 dB above the held value, so the chain's distance from the integer-ratio gain read 0.005 to 0.044 dB where the held value is 0.06 dB at tt and 0.21 dB at ss_cold. Both testbenches, and agree, now read the output 10 ns before the edge, where it holds. The held reading is stable from 1 to 60 ns before the edge.
 - **Agree stop at ss_cold.** The agree deck with a 2 ns print step stopped with 'timestep too small' at 2.906 us at ss_cold, on a node inside clkgen's clock buffer, with ngspice's default trtol. With the 1 ns step that chain uses it runs to its end, and a 2 ns step with trtol 1 gives the same gain within 0.001 dB. The deck keeps 1 ns. The stop was not reduced to a shorter deck.
 - **Short tone runs and the preset.** A plain tone fit over two periods moved by up to 0.03 dB with the start of the fit window, because the preset leaves the filter's own modes ringing. agree fits the tone together with an offset and the ladder's own modes, which holds the figure within about 0.003 dB for fit windows starting 0.1 to 1.0 us in.
+
+## Whole-path trim
+
+- **Block decks on the slicer's former ports.** The stability and OTA block decks instantiated the slicer with its calibration ports after they were removed, and ngspice stopped with an incomplete netlist. The decks now use the slicer's new ports.
+- **Settle step missing at A.** With rst_n held low the input select samples vcmo, so the settle testbench's input step no longer reached A. settle, like reject and agree, now runs the top cell without its controller, with the input select high from kit cells.
+- **Chain gain in a ringing filter.** With the tone entering a quiet filter at ready, a plain tone fit over the chain's window read the filter's own transient and gave -2.23 dB at tt. The chain now fits the tone together with the ladder's modes, as agree does, which reads 0.116 dB from the integer-ratio gain at tt, against 0.064 dB from the steady-state preset of the former chain (c454327).
+- **Latch block run too slow.** Twelve latch copies on a 1 mV-a-clock ramp took 8 minutes of the model's run at tt. Six copies on a 2 mV-a-clock ramp at 8 MHz from a DC supply take about a minute, and read the same thresholds within one ramp step.
+- **Noise in the search.** The model's first decision offset counted the filter's sampled noise at x5 (1.02 mV rms at tt) in every vote and read 2.69 mV at tt over 400 samples. The offset that the trim leaves from mismatch is printed as decision_offset, and the search with noise as the stretch row decision_offset_noise. More votes narrow the tail only slowly (over 2000 samples at tt the largest is 3.48 mV with five votes, 2.70 mV with seven and 2.32 mV with fifteen), and fifteen would break the 40-clock limit, so T3 stays open.
