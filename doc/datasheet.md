@@ -9,7 +9,7 @@ shimmer-wake is the baseband of an always-on wake-up receiver on IHP SG13G2. You
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vinp, vinn | analog in | detector output, common mode vdd/2, up to 100 mVpp differential in band |
 | clk | digital in | 4 MHz, 45 to 55% duty |
-| rst_n | digital in | low while the supply and clock come up, then high to start the trim |
+| rst_n | digital in | low for at least 35 us after the supply starts to rise with the clock running, then high to start the trim |
 | wake | digital out | slicer decision, held low until ready |
 | ready | digital out | high once the trim has finished |
 
@@ -25,9 +25,9 @@ shimmer-wake is the baseband of an always-on wake-up receiver on IHP SG13G2. You
 
 ## Using the macro
 
-Hold rst_n low while the supply and the clock come up. When rst_n rises, the controller searches a 5-bit trim code from the top bit, taking the majority of five slicer decisions for each bit, adds half a step and raises ready, about 25.5 clocks after the release. From then on wake follows the sign of the filter output, sampled once a clock at the end of the A, D and F transfer phase. A 400 kHz tone of 100 mVpp therefore makes wake toggle with a period of 2.5 us.
+Hold rst_n low for at least 35 us after the supply starts to rise, with the clock running. Until ready rises, the filter's inputs sample vcmo instead of vinp and vinn, so the filter carries only its own DC offset to its F output, and the latch reads that output as it will in use. When rst_n rises, the controller searches a 5-bit trim code from the top bit, taking the majority of five slicer decisions for each bit, adds half a step and raises ready, about 25.5 clocks after the release. The search therefore cancels the filter's DC offset and the latch's offset together, at F's own common mode. From ready on the filter's inputs pass the detector's outputs and wake follows the sign of the filter output, sampled once a clock at the end of the A, D and F transfer phase. A 400 kHz tone of 100 mVpp makes wake toggle with a period of 2.5 us.
 
-The minimum time for which rst_n must stay low after the supply is up has not been measured yet. The bias starts within 30 ns of the supply in every startup run, but the filter's common modes and vcmo take longer to recover from a dead supply: in the design review's run of F alone at ss_cold, ramped from 0 to 1.08 V in 1 us, F's output common mode reached 0.5 V only 2.66 us into the ramp (V9). Keep rst_n low for several microseconds after the supply and clock are up until a power-up testbench gives that time.
+The minimum reset time covers two things. From a dead supply ramped in 1 us, vcmo, vcmi and every output common mode of the filter settle within 5 mV of their final values 7.0 us after the ramp at ss_cold and 5.5 us at ff_hot (powerup testbench, doc/powerup.md). The filter's DC offset at the F output then settles through the ladder's slowest mode, whose time constant is 6.5 us, and three sigma of it lies within 0.25 mV of its final value 24 us later (the error model's dc_settle_us). A release earlier than 35 us lets the search start on a DC that is still moving, and the offset left after the trim grows.
 
 The filter's passband is 200 to 600 kHz at the 4 MHz clock, and its response scales with the clock. The filter does not reject input near 4 MHz and its multiples (by the hand calculation of the design review, an input near 4 MHz passes at about -0.2 dB), so the detector's own filtering must remove them.
 
@@ -36,6 +36,8 @@ The filter's passband is 200 to 600 kHz at the 4 MHz clock, and its response sca
 Each figure names its source. Transistor figures come from ngspice runs of the schematic with the extracted unit array (chain, reject, settle, stab) or of the schematic alone (every other testbench). Model figures come from the error model (shimmer/model.py), whose parameters come from block simulations at the same corner in the same run: each OTA's DC gain and .noise in its transfer phase, the coupled settling of the settle testbench, and the trim step, with the ratios read from the extracted array.
 
 The error model builds the ladder's z-domain equations from the extracted capacitances and adds, for each integrator, the finite DC gain of its OTA (the summing node sits at -x/A at the end of a transfer), the share of each transfer's step still missing 100 ns into the phase, and the per-clock noise that kT/C of the sampling phase and the OTA's transfer-phase .noise leave in the state. Unit mismatch of 1% over the square root of the unit area in um2 is drawn unit by unit over 400 fixed-seed samples. The model's noise figure is an estimate, because ngspice has no periodic noise analysis. The residual slicer offset after trim is half the trim step at most, from a trim step run at the corner.
+
+The offset at the decision comes from the model too. Block runs at the corner with the kit's mismatch models give the input offsets of 24 copies of each OTA in unity feedback and the thresholds of six latch copies at F's common mode. The model draws each integrator's offset from the rms of its kind and carries it to the F output along the ladder's DC response (+3.27 from E, -4.06 from G, -0.21 from B, zero from A, D and F), adds the latch's offset, and runs the controller's search on that sum from the release of rst_n at 35 us. decision_offset is the largest offset left over 400 samples, and decision_offset_noise the same with the filter's sampled noise in every vote.
 
 <!-- results: generated by tools/datasheet.py, do not edit below -->
 
@@ -186,8 +188,7 @@ These limits of the current design are known and are listed on signoff/pending o
 - The output noise over 200 to 600 kHz misses the 500 uV stretch row. The model's estimate is given in the table above. The 7 um unit, chosen for power, and G's two units set it.
 - The upper transmission zero lies exactly on 1 MHz, because F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2. The transition band is therefore softer than the ideal set's, with 20.1 dB at 800 kHz and 31.2 dB at 900 kHz against 22.8 and 54.7 dB, as printed by shimmer/ratio_search.py.
 - The filter does not reject signals near 4 MHz and its multiples.
-- The trim cancels the latch's offset only. The filter's own DC offset at the F output, about 10 mV rms from the offsets of the E and G amplifiers by the review's estimate (V7), reaches the slicer untrimmed. A 100 mVpp tone still toggles wake, but wake's duty is skewed, and a much weaker tone may not toggle it.
-- The latch is trimmed with its inputs at vcmo, while F's output common mode sits some 36 mV higher in use (V8).
+- The search decides each bit on five votes, and the filter's own noise at the F output (about 1 mV rms by the model) moves some of those votes. The model's search with that noise leaves up to about 2.9 mV at the decision over 400 samples, against 1.6 to 1.7 mV without it (decision_offset_noise and decision_offset). More votes would narrow that tail only slowly (review case T3).
 - A supply that moves by 0.12 V after the trim moves the latch threshold at the end codes by up to 4.0 mV (benches/trim_drift.sp, make crossings).
 - rst_n is not synchronised to the clock inside the macro. A release within the recovery window of a rising p2 edge can leave some of the controller's flip-flops in reset for one clock longer than others.
 - The error model reads about 0.2 dB more gain at 400 kHz than the transistor run at ss_cold (agree), and the mechanism of that difference has not been identified.
