@@ -17,10 +17,12 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
  bias ──► OTA currents, trim current      vref ──► vcmo (vdd/2), vcmi (vdd/4)
 ```
 
+The slicer trims the whole signal path. Through reset and the trim search the filter's inputs sample vcmo (design/input_mux.spice, selected by ready), and the latch reads the F outputs directly, so the search cancels the filter's own DC offset at x5, which the offsets of the E, G and B amplifiers leave there, together with the latch's offset, at F's own common mode. rst_n must therefore stay low for 35 us after the supply starts, until the filter's common modes have recovered and its DC has settled.
+
 The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs (A, D and F) the common-mode loop trims part of the input pair's tail, and fixed tops from the bias set the branch current. The trim current is about 60% a resistor current, (vdd - Vgs)/R, and 40% the current difference of a small copy of the latch input pair with its gates spread by vdd/12, so that it follows the latch pair's gm over process and temperature and the trim step stays in its window at every corner and crossing.
 ```
 
-An error model (shimmer/model.py) rebuilds the filter's response from the extracted capacitances with each OTA's DC gain and transfer-phase noise, the coupled settling of the settle testbench and the trim step, all simulated at the same corner by the model testbench itself, and draws unit mismatch unit by unit over fixed seeds. The agree testbench compares its 400 kHz gain with a preset transistor run of the filter alone. The trim controller is placed and routed by the kit's stock OpenROAD flow (tools/flow.sh), timed at the slow and fast Liberty corners with a 5% derate, and its routed netlist runs the logic testbench in Icarus. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner and crossing with the run that made it.
+An error model (shimmer/model.py) rebuilds the filter's response from the extracted capacitances with each OTA's DC gain and transfer-phase noise, the coupled settling of the settle testbench and the trim step, all simulated at the same corner by the model testbench itself, and draws unit mismatch unit by unit over fixed seeds. It also carries each OTA's input offset and the latch's offset, from block mismatch runs at the corner, through the ladder's DC response into the controller's search, and prints the offset left at the decision. The agree testbench compares its 400 kHz gain with a preset transistor run of the filter alone. The trim controller is placed and routed by the kit's stock OpenROAD flow (tools/flow.sh), timed at the slow and fast Liberty corners with a 5% derate, and its routed netlist runs the logic testbench in Icarus. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner and crossing with the run that made it.
 
 ## Results
 
@@ -80,13 +82,13 @@ The crossings of the supply, temperature and passive ranges are in doc/crossings
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vinp, vinn | analog in | from the envelope detector (20 kOhm and 1 pF per side in every testbench), common mode vdd/2, 100 mVpp differential |
 | clk | digital in | 4 MHz, 45 to 55% duty |
-| rst_n | digital in | low at power-up, released several microseconds after the supply and clock are up (the minimum reset time is not measured yet, see the datasheet) |
+| rst_n | digital in | low at power-up, released at least 35 us after the supply starts to rise, with the clock running (the common modes settle 7.0 us after a 1 us ramp at ss_cold in doc/powerup.md, and the filter's DC 24 us later by the model's dc_settle_us) |
 | wake | digital out | slicer decision, low until ready |
 | ready | digital out | high once the trim has finished |
 
 ## Getting started
 
-Two commands set up and run everything on a fresh machine of this project's kind. The first runs the tests, and the second builds everything from source (tables, the capacitor set and its netlist, the drawn array, the controller model, the testbench presets) and signs off each configuration in signoff/:
+Two commands set up and run everything on a fresh machine of this project's kind. The first runs the tests, and the second builds everything from source (the capacitor set and its netlist, the drawn array, the controller model, the testbench presets) and signs off each configuration in signoff/:
 
 ```
 make test
