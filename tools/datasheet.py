@@ -316,7 +316,10 @@ def main(argv=None):
         "Rows not run: " + (", ".join(missing) if missing else "none") + ".",
         "### Crossings",
         "Each block's shortest testbench and the model at the crossings of the supply, temperature and passive "
-        "ranges, copied from doc/crossings.md and doc/crossings_model.md, which name the runs that made them.",
+        "ranges, copied from doc/crossings.md and doc/crossings_model.md, which name the runs that made them. "
+        "Those runs predate the whole-path trim (the filter's input select, the slicer without calibration "
+        "switches, and the trim, settle and reject testbenches that follow from them) and have not been run again "
+        "since.",
         crossings,
     ])
     write(args.datasheet, text)
