@@ -1,5 +1,4 @@
 shimmer-wake reject: 400 kHz and 1 MHz tones together
-.include $ROOT/benches/filter_alone.inc
 .include $ROOT/build/bench/reject_preset.spice
 
 * supply
@@ -19,24 +18,8 @@ csn vinn 0 1p
 vck ck0 0 pulse(0 {vdd} {tr0} 2n 2n {tclk/2-2n} {tclk})
 xbck clk ck0 vdd 0 sg13g2_buf_4
 
-* The filter's inputs pass the detector only once the trim is done, so the
-* top cell without its controller is run, with the input select high and the
-* trim inputs at code 00000 from the kit cells that buffer them in the top cell.
-vlo lo 0 0
-xbs sel vdd vdd 0 sg13g2_buf_2
-xbsb sel_b vdd vdd 0 sg13g2_inv_2
-xbt0 t0 lo vdd 0 sg13g2_buf_1
-xbt1 t1 lo vdd 0 sg13g2_buf_1
-xbt2 t2 lo vdd 0 sg13g2_buf_1
-xbt3 t3 lo vdd 0 sg13g2_buf_1
-xbt4 t4 lo vdd 0 sg13g2_buf_1
-xbth th lo vdd 0 sg13g2_buf_1
-
-* filter and slicer
-xdut vdd 0 vinp vinn clk sel sel_b t0 t1 t2 t3 t4 th dec filter_alone
-
-* decision load, the controller's input in the top cell
-xld dec_b dec vdd 0 sg13g2_inv_1
+* filter and slicer, held as after ready
+.include $ROOT/benches/filter_ready.inc
 
 .include filter_preset.inc
 

@@ -182,7 +182,7 @@ def test_render_places_the_corner_first(tmp_path):
     assert rendered[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert f".include {tmp_path / 'agree_preset.spice'}" in rendered
     assert not any("$ROOT" in line for line in rendered)
-    assert ".include /root/of/project/benches/filter_alone.inc" in rendered
+    assert ".include /root/of/project/benches/filter_ready.inc" in rendered
     assert agree_run.stop_time(text) == pytest.approx(STOP)
 
 
