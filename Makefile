@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings powerup clean
 
 all: deps tables ratio array rtl presets
 
@@ -83,6 +83,17 @@ signoff: all
 CROSSING_JOBS ?= 4
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md --jobs $(CROSSING_JOBS)
+
+# Filter and references from a dead supply at the sign-off corners, outside CI
+POWERUP_CORNERS ?= ss_cold tt ff_hot
+POWERUP_JOBS ?= 1
+powerup: all
+	@mkdir -p build/signoff; status=0; printf '%s\n' $(POWERUP_CORNERS) | xargs -P $(POWERUP_JOBS) -I{} sh -c \
+	  'echo "powerup: {}"; $(SIGNOFF) sim -j 1 --out build/signoff/powerup_{} signoff/outside/powerup.toml powerup --corner {} > build/signoff/powerup_{}.log 2>&1' \
+	  || status=1; \
+	$(PYTHON) tools/powerup_doc.py --runs build/signoff --out doc/powerup.md \
+	  --command 'make powerup POWERUP_CORNERS="$(POWERUP_CORNERS)" POWERUP_JOBS=$(POWERUP_JOBS)' $(POWERUP_CORNERS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
