@@ -88,10 +88,10 @@ crossings: all
 POWERUP_CORNERS ?= ss_cold tt ff_hot
 POWERUP_JOBS ?= 1
 powerup: all
-	@mkdir -p build/signoff; status=0; printf '%s\n' $(POWERUP_CORNERS) | xargs -P $(POWERUP_JOBS) -I{} sh -c \
+	@mkdir -p build/signoff; status=0; commit=$$($(PYTHON) tools/powerup_doc.py --print-commit); printf '%s\n' $(POWERUP_CORNERS) | xargs -P $(POWERUP_JOBS) -I{} sh -c \
 	  'echo "powerup: {}"; $(SIGNOFF) sim -j 1 --out build/signoff/powerup_{} signoff/outside/powerup.toml powerup --corner {} > build/signoff/powerup_{}.log 2>&1' \
 	  || status=1; \
-	$(PYTHON) tools/powerup_doc.py --runs build/signoff --out doc/powerup.md \
+	$(PYTHON) tools/powerup_doc.py --runs build/signoff --out doc/powerup.md --commit "$$commit" \
 	  --command 'make powerup POWERUP_CORNERS="$(POWERUP_CORNERS)" POWERUP_JOBS=$(POWERUP_JOBS)' $(POWERUP_CORNERS) || status=1; \
 	exit $$status
 

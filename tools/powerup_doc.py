@@ -52,13 +52,21 @@ def read_figures(path):
 
 
 def collect(runs, corner):
-    """Figures and the simulated length of one corner's run, or the reason it gave none."""
+    """Figures and the simulated length of one corner's run, or the reason it gave none.
+
+    A run that stopped leaves no post log, so its reason is the first line of
+    the signoff log, which names the simulator's stop.
+    """
     folder = run_folder(runs, corner)
     try:
         figures = read_figures(folder / "post.log")
         length = stop_time(folder / "run.sp")
     except (PageError, MeasureError) as problem:
-        return {}, None, str(problem)
+        reason = str(problem)
+        log = pathlib.Path(runs) / f"powerup_{corner}.log"
+        if log.is_file() and log.read_text().strip():
+            reason = log.read_text().strip().splitlines()[0]
+        return {}, None, reason.replace("|", "/")
     return figures, length, ""
 
 
@@ -79,7 +87,8 @@ def report(results, commit, command):
         ".ic, no preset and no uic, and the 4 MHz clock runs through a kit buffer from the start. The controller's "
         "outputs are held at their reset values by the kit cells that buffer them in the top cell, so A's input "
         "branches sample vcmo and the trim code is 01111 with the half step on. The detector model is 20 kOhm and "
-        "1 pF per side from half the supply.",
+        "1 pF per side from half the supply. You run it with `make powerup`, which simulates ss_cold first and then "
+        "tt and ff_hot (POWERUP_JOBS=2 runs two corners side by side) and writes this page.",
         "",
         "shimmer/powerup.py reads vcmo, vcmi and the common mode and differential of every state once per clock, "
         "10 ns before p1 falls, and takes the last reading as the final value. Each figure is the time after the end "
@@ -111,16 +120,28 @@ def report(results, commit, command):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corners", nargs="+", help="corners that were run")
-    parser.add_argument("--runs", default="build/signoff", help="folder holding powerup_CORNER")
-    parser.add_argument("--command", required=True, help="command that made the runs")
-    parser.add_argument("--out", default="doc/powerup.md", help="page to write")
-    args = parser.parse_args(argv)
+def current_commit():
+    """The checked-out commit, flagged when tracked files differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
-    commit = (commit or "unknown") + (" with uncommitted changes" if dirty.strip() else "")
+    return (commit or "unknown") + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", help="corners that were run")
+    parser.add_argument("--runs", default="build/signoff", help="folder holding powerup_CORNER")
+    parser.add_argument("--command", help="command that made the runs")
+    parser.add_argument("--out", default="doc/powerup.md", help="page to write")
+    parser.add_argument("--commit", help="commit the runs were made at (default: the checkout's)")
+    parser.add_argument("--print-commit", action="store_true", help="print the checkout's commit and stop")
+    args = parser.parse_args(argv)
+    if args.print_commit:
+        print(current_commit())
+        return 0
+    if not args.corners or not args.command:
+        parser.error("name the command and the corners of the runs")
+    commit = args.commit or current_commit()
 
     # Collect each sign-off corner in order, run or not
     results = {}
