@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings trim_clkgen clean
 
 all: deps tables ratio array rtl presets
 
@@ -83,6 +83,36 @@ signoff: all
 CROSSING_JOBS ?= 4
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md --jobs $(CROSSING_JOBS)
+
+# Slicer trim on clkgen over the ten seeds of CI's trim rows at each corner,
+# outside CI. A sample takes 8 to 11 minutes, so the whole target takes about
+# an hour and a half with four samples at once.
+TRIM_CLKGEN_CORNERS = tt ss_cold ff_hot
+TRIM_CLKGEN_RUNS = $(addprefix trim_clkgen_,$(TRIM_CLKGEN_CORNERS))
+TRIM_CLKGEN_JOBS ?= 2
+.PHONY: $(TRIM_CLKGEN_RUNS) trim_clkgen_doc
+
+trim_clkgen: all
+	@status=0; \
+	$(MAKE) --no-print-directory -j 2 trim_clkgen_ss_cold trim_clkgen_ff_hot TRIM_CLKGEN_JOBS=2 || status=1; \
+	$(MAKE) --no-print-directory trim_clkgen_tt TRIM_CLKGEN_JOBS=4 || status=1; \
+	$(MAKE) --no-print-directory trim_clkgen_doc || status=1; \
+	exit $$status
+
+# Keep the commit and command beside each run, because signoff sim empties
+# its folder when it starts
+$(TRIM_CLKGEN_RUNS): trim_clkgen_%:
+	@mkdir -p build/signoff
+	@commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo -dirty); \
+	command="$(SIGNOFF) sim -j $(TRIM_CLKGEN_JOBS) --out build/signoff/trim_clkgen_$* signoff/crossings/crossings.toml trim_clkgen --corner $* --samples 10"; \
+	echo "$$command"; \
+	$$command > build/signoff/trim_clkgen_$*.log 2>&1; status=$$?; \
+	mkdir -p build/signoff/trim_clkgen_$*; \
+	printf 'commit = %s\ncommand = %s\nstatus = %s\n' "$$commit" "$$command" "$$status" > build/signoff/trim_clkgen_$*/run.txt; \
+	echo "trim_clkgen at $*: exit $$status"; exit $$status
+
+trim_clkgen_doc:
+	$(PYTHON) tools/trim_clkgen_doc.py --doc doc/trim_clkgen.md $(foreach corner,$(TRIM_CLKGEN_CORNERS),build/signoff/trim_clkgen_$(corner))
 
 clean:
 	rm -rf build
