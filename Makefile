@@ -85,19 +85,22 @@ crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md --jobs $(CROSSING_JOBS)
 
 # Slicer trim on clkgen over the ten seeds of CI's trim rows at each corner,
-# outside CI. A sample takes 8 to 11 minutes, so the whole target takes about
-# an hour and a half with four samples at once.
+# outside CI. ff_hot runs beside ss_cold and then tt, two samples at a time
+# each, so four samples run at once. A sample takes 15 to 25 minutes on a
+# loaded machine, and the target about two and a half hours.
 TRIM_CLKGEN_CORNERS = tt ss_cold ff_hot
 TRIM_CLKGEN_RUNS = $(addprefix trim_clkgen_,$(TRIM_CLKGEN_CORNERS))
 TRIM_CLKGEN_JOBS ?= 2
 .PHONY: $(TRIM_CLKGEN_RUNS) trim_clkgen_doc
 
+# Go on after a missed row, because the page reports it, and fail at the end
 trim_clkgen: all
-	@status=0; \
-	$(MAKE) --no-print-directory -j 2 trim_clkgen_ss_cold trim_clkgen_ff_hot TRIM_CLKGEN_JOBS=2 || status=1; \
-	$(MAKE) --no-print-directory trim_clkgen_tt TRIM_CLKGEN_JOBS=4 || status=1; \
-	$(MAKE) --no-print-directory trim_clkgen_doc || status=1; \
-	exit $$status
+	@$(MAKE) --no-print-directory trim_clkgen_ff_hot & \
+	$(MAKE) --no-print-directory trim_clkgen_ss_cold; \
+	$(MAKE) --no-print-directory trim_clkgen_tt; \
+	wait
+	@$(MAKE) --no-print-directory trim_clkgen_doc
+	@! grep -H "^status = [1-9]" $(foreach corner,$(TRIM_CLKGEN_CORNERS),build/signoff/trim_clkgen_$(corner)/run.txt)
 
 # Keep the commit and command beside each run, because signoff sim empties
 # its folder when it starts
