@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings powerup clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings powerup trim_clkgen clean
 
 all: deps ratio array rtl presets
 
@@ -94,6 +94,39 @@ powerup: all
 	$(PYTHON) tools/powerup_doc.py --runs build/signoff --out doc/powerup.md --commit "$$commit" \
 	  --command 'make powerup POWERUP_CORNERS="$(POWERUP_CORNERS)" POWERUP_JOBS=$(POWERUP_JOBS)' $(POWERUP_CORNERS) || status=1; \
 	exit $$status
+
+# Slicer trim on clkgen over the ten seeds of CI's trim rows at each corner,
+# outside CI. ff_hot runs beside ss_cold and then tt, two samples at a time
+# each, so four samples run at once. A sample takes 15 to 25 minutes on a
+# loaded machine, and the target about two and a half hours.
+TRIM_CLKGEN_CORNERS = tt ss_cold ff_hot
+TRIM_CLKGEN_RUNS = $(addprefix trim_clkgen_,$(TRIM_CLKGEN_CORNERS))
+TRIM_CLKGEN_JOBS ?= 2
+.PHONY: $(TRIM_CLKGEN_RUNS) trim_clkgen_doc
+
+# Go on after a missed row, because the page reports it, and fail at the end
+trim_clkgen: all
+	@$(MAKE) --no-print-directory trim_clkgen_ff_hot & \
+	$(MAKE) --no-print-directory trim_clkgen_ss_cold; \
+	$(MAKE) --no-print-directory trim_clkgen_tt; \
+	wait
+	@$(MAKE) --no-print-directory trim_clkgen_doc
+	@! grep -H "^status = [1-9]" $(foreach corner,$(TRIM_CLKGEN_CORNERS),build/signoff/trim_clkgen_$(corner)/run.txt)
+
+# Keep the commit and command beside each run, because signoff sim empties
+# its folder when it starts
+$(TRIM_CLKGEN_RUNS): trim_clkgen_%:
+	@mkdir -p build/signoff
+	@commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo -dirty); \
+	command="$(SIGNOFF) sim -j $(TRIM_CLKGEN_JOBS) --out build/signoff/trim_clkgen_$* signoff/crossings/crossings.toml trim_clkgen --corner $* --samples 10"; \
+	echo "$$command"; \
+	$$command > build/signoff/trim_clkgen_$*.log 2>&1; status=$$?; \
+	mkdir -p build/signoff/trim_clkgen_$*; \
+	printf 'commit = %s\ncommand = %s\nstatus = %s\n' "$$commit" "$$command" "$$status" > build/signoff/trim_clkgen_$*/run.txt; \
+	echo "trim_clkgen at $*: exit $$status"; exit $$status
+
+trim_clkgen_doc:
+	$(PYTHON) tools/trim_clkgen_doc.py --doc doc/trim_clkgen.md $(foreach corner,$(TRIM_CLKGEN_CORNERS),build/signoff/trim_clkgen_$(corner))
 
 clean:
 	rm -rf build
