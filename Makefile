@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings macro_offset macro_offset_doc clean
 
 all: deps tables ratio array rtl presets
 
@@ -83,6 +83,26 @@ signoff: all
 CROSSING_JOBS ?= 4
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md --jobs $(CROSSING_JOBS)
+
+# Whole macro from a dead supply with mismatch, two samples at each corner,
+# outside CI (one to two hours a corner, the corners side by side)
+MACRO_CORNERS ?= tt ss_cold ff_hot
+macro_offset: all
+	@for corner in $(MACRO_CORNERS); do \
+	  ( out=build/signoff/macro_offset_$$corner; \
+	    commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo -dirty); \
+	    command="$(SIGNOFF) sim -j 1 --out $$out signoff/outside/macro.toml macro_offset --corner $$corner --samples 2"; \
+	    echo "$$command"; start=$$(date +%s); \
+	    $$command > $$out.log 2>&1; status=$$?; \
+	    mkdir -p $$out; \
+	    printf 'commit = %s\ncommand = %s\nstatus = %s\nminutes = %s\n' "$$commit" "$$command" "$$status" \
+	      "$$(( ($$(date +%s) - start + 30) / 60 ))" > $$out/run.txt; \
+	    echo "macro_offset at $$corner: exit $$status" ) & \
+	done; wait
+	$(MAKE) macro_offset_doc
+
+macro_offset_doc:
+	$(PYTHON) tools/macro_offset_doc.py --runs build/signoff --doc doc/macro_offset.md
 
 clean:
 	rm -rf build
