@@ -9,6 +9,7 @@ shimmer-wake from a dead supply with mismatch: filter DC and offset at the decis
 * after that, while the filter's inputs are already on the detector.
 .param tone_on={trst+26*tclk}
 .param tstop={tone_on+8u}
+.csparam tstop={tstop}
 * 390 kHz is no divisor of the clock, so the sampling phase moves from period
 * to period. 20.3 mV differential peak gives about 20 mV at x5.
 .param fin=390k
@@ -63,13 +64,13 @@ xlr ready_b ready vdd 0 sg13g2_inv_1
 .meas tran x5p_end avg v(xdut.x5p) from={tstop-tclk} to={tstop}
 .meas tran x5n_end avg v(xdut.x5n) from={tstop-tclk} to={tstop}
 
-.tran 1n {tstop}
-
+* The transient runs from the control block alone, because batch mode would
+* run a .tran card a second time and the co-simulated controller cannot restart.
 .control
 save v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(xdut.dec) v(wake) v(ready) v(rst_n) v(sp) v(sn)
 save v(xdut.vcmo) v(xdut.vcmi) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 save v(xdut.x4p) v(xdut.x4n) v(xdut.x6p) v(xdut.x6n)
-run
+tran 1n $&tstop
 wrdata macro_offset.dat v(xdut.x5p) v(xdut.x5n) v(xdut.p1) v(xdut.dec) v(wake) v(ready) v(rst_n) v(sp) v(sn)
 .endc
 .end
