@@ -17,14 +17,16 @@ def make_run(root, corner, samples=(1, 2)):
     folder.mkdir(parents=True)
     shutil.copy(CASES / "run.txt", folder / "run.txt")
     for sample in samples:
-        log = folder / "spec" / "macro_offset" / f"{corner}_sample_{sample}" / "run.log"
-        log.parent.mkdir(parents=True)
-        shutil.copy(CASES / "run_sample.log", log)
+        run = folder / "spec" / "macro_offset" / f"{corner}_sample_{sample}"
+        run.mkdir(parents=True)
+        shutil.copy(CASES / "run.log", run / "run.log")
+        shutil.copy(CASES / "post.log", run / "post.log")
 
 
 def test_reads_figures_and_levels():
     print("reading the figures and levels of one sample")
-    figures = macro_offset_doc.levels(macro_offset_doc.read_figures(CASES / "run_sample.log"))
+    figures = macro_offset_doc.read_figures(CASES / "run.log") | macro_offset_doc.read_figures(CASES / "post.log")
+    figures = macro_offset_doc.levels(figures)
     assert figures["dc_x5_mv"] == 9.875
     assert figures["decision_offset_mv"] == -0.625
     assert figures["vcmo_rst_mv"] == pytest.approx(599.1)
@@ -54,6 +56,16 @@ def test_page_keeps_a_missing_sample_and_a_corner_not_run(tmp_path):
     assert "ss_cold seed 2:" in text
     assert "- ff_hot (ff, 1.32 V, 85 C, fast passives): past the deadline" in text
     assert "| tt | tt, 1.2 V, 27 C | abc1234 |" in text
+
+
+def test_sample_without_post_log_is_listed(tmp_path):
+    print("listing a sample whose post script left no log")
+    make_run(tmp_path, "tt")
+    (tmp_path / "macro_offset_tt" / "spec" / "macro_offset" / "tt_sample_2" / "post.log").unlink()
+    record, results = macro_offset_doc.collect(tmp_path, "tt")
+    assert results[0][1] == ""
+    assert "post.log: no such file" in results[1][1]
+    assert "decision_offset_mv" not in results[1][0]
 
 
 def test_page_without_runs_fails(tmp_path):

@@ -84,14 +84,18 @@ def collect(runs, corner, samples=SAMPLES):
     record = read_run_record(folder / "run.txt")
     results = []
     for sample in range(1, samples + 1):
-        log = folder / "spec" / "macro_offset" / f"{corner}_sample_{sample}" / "run.log"
-        try:
-            figures = levels(read_figures(log))
-        except RunError as problem:
-            results.append(({}, str(problem)))
-            continue
+        run = folder / "spec" / "macro_offset" / f"{corner}_sample_{sample}"
+        figures, problems = {}, []
+        for log in ("run.log", "post.log"):
+            try:
+                figures.update(read_figures(run / log))
+            except RunError as problem:
+                problems.append(str(problem))
+        figures = levels(figures)
         absent = [name for name, _, _ in FIGURES[:4] if name not in figures]
-        results.append((figures, f"no {', '.join(absent)} in {log}" if absent else ""))
+        if absent:
+            problems.append(f"no {', '.join(absent)} in {run / 'post.log'}")
+        results.append((figures, ", ".join(problems)))
     return record, results
 
 

@@ -95,7 +95,7 @@ make signoff
 
 CI runs both through `bash .ci/run`, which also prints signoff/pending. The packages come from PyPI (numpy, scipy, gdstk, pytest, matplotlib). ngspice, Icarus Verilog, KLayout (with its Python module), Magic, netgen, OpenROAD with OpenSTA and Yosys, the OpenROAD flow scripts under $FLOW_HOME and the IHP SG13G2 PDK under $PDK_ROOT come with the machine.
 
-Two targets run outside CI and record their results in doc/: `make enumerate` evaluates every ratio set up to 150 units (about a minute), and `make crossings` runs each block's shortest testbench and the model at five crossings of the supply, temperature and passive ranges (signoff/crossings/crossings.toml, about an hour on one core). `make flow` places and routes the trim controller alone (about a minute), and `make datasheet RUN=...` writes the datasheet's tables and curves from the last sign-off run in build/signoff/shimmer_wake.
+Three targets run outside CI and record their results in doc/: `make enumerate` evaluates every ratio set up to 150 units (about a minute), `make crossings` runs each block's shortest testbench and the model at five crossings of the supply, temperature and passive ranges (signoff/crossings/crossings.toml, about an hour on one core), and `make macro_offset` runs the whole macro with mismatch from a dead supply at the three sign-off corners and writes the filter's DC at x5 and the offset at the decision to doc/macro_offset.md (signoff/outside/macro.toml, two samples a corner one after the other, each corner on its own core). `make flow` places and routes the trim controller alone (about a minute), and `make datasheet RUN=...` writes the datasheet's tables and curves from the last sign-off run in build/signoff/shimmer_wake.
 
 The project needs the `signoff` command, which judges what the project has built. Only a run whose last line reads SIGNOFF PASS is signed off. While items stay open on signoff/pending, a run ends in SIGNOFF OPEN.
 
