@@ -101,8 +101,9 @@ macro_offset: all
 	done; wait
 	$(MAKE) macro_offset_doc
 
+# MACRO_DOC_FLAGS can give why a corner was not run, as --reason CORNER="..."
 macro_offset_doc:
-	$(PYTHON) tools/macro_offset_doc.py --runs build/signoff --doc doc/macro_offset.md
+	$(PYTHON) tools/macro_offset_doc.py --runs build/signoff --doc doc/macro_offset.md $(MACRO_DOC_FLAGS)
 
 clean:
 	rm -rf build

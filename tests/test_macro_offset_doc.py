@@ -32,6 +32,7 @@ def test_reads_figures_and_levels():
     assert figures["vcmo_rst_mv"] == pytest.approx(599.1)
     assert figures["cm_x5_rst_mv"] == pytest.approx(35.9)
     assert "cm_x4_rst_mv" not in figures
+    assert figures["ngspice_minutes"] == pytest.approx(63.0083, rel=1e-4)
 
 
 def test_run_record_and_its_gaps():

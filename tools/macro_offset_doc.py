@@ -27,6 +27,7 @@ FIGURES = [
     ("cm_x5_rst_mv", "F output CM above vcmo at release", "mV"),
     ("cm_x6_rst_mv", "G output CM above vcmo at release", "mV"),
     ("cm_x5_end_mv", "F output CM above vcmo at the end", "mV"),
+    ("ngspice_minutes", "ngspice run time", "min"),
 ]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -61,6 +62,9 @@ def read_figures(log):
         match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
         if match:
             figures[match[1].lower()] = float(match[2])
+        elapsed = re.match(rf"\s*Total elapsed time \(seconds\)\s*=\s*({NUMBER})", line)
+        if elapsed:
+            figures["ngspice_minutes"] = float(elapsed[1]) / 60
     return figures
 
 
@@ -100,7 +104,7 @@ def collect(runs, corner, samples=SAMPLES):
 
 
 def cell(figures, name):
-    return f"{figures[name]:.3g}" if name in figures else "not read"
+    return f"{figures[name]:.4g}" if name in figures else "not read"
 
 
 def page(collected, not_run):
