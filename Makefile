@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings powerup trim_clkgen clean
+.PHONY: all deps tools tables ratio enumerate array rtl presets flow datasheet test signoff crossings powerup trim_clkgen macro_offset macro_offset_doc clean
 
 all: deps ratio array rtl presets
 
@@ -127,6 +127,27 @@ $(TRIM_CLKGEN_RUNS): trim_clkgen_%:
 
 trim_clkgen_doc:
 	$(PYTHON) tools/trim_clkgen_doc.py --doc doc/trim_clkgen.md $(foreach corner,$(TRIM_CLKGEN_CORNERS),build/signoff/trim_clkgen_$(corner))
+
+# Whole macro from a dead supply with mismatch, two samples at each corner,
+# outside CI (one to two hours a corner, the corners side by side)
+MACRO_CORNERS ?= tt ss_cold ff_hot
+macro_offset: all
+	@for corner in $(MACRO_CORNERS); do \
+	  ( out=build/signoff/macro_offset_$$corner; \
+	    commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo -dirty); \
+	    command="$(SIGNOFF) sim -j 1 --out $$out signoff/outside/macro.toml macro_offset --corner $$corner --samples 2"; \
+	    echo "$$command"; start=$$(date +%s); \
+	    $$command > $$out.log 2>&1; status=$$?; \
+	    mkdir -p $$out; \
+	    printf 'commit = %s\ncommand = %s\nstatus = %s\nminutes = %s\n' "$$commit" "$$command" "$$status" \
+	      "$$(( ($$(date +%s) - start + 30) / 60 ))" > $$out/run.txt; \
+	    echo "macro_offset at $$corner: exit $$status" ) & \
+	done; wait
+	$(MAKE) macro_offset_doc
+
+# MACRO_DOC_FLAGS can give why a corner was not run, as --reason CORNER="..."
+macro_offset_doc:
+	$(PYTHON) tools/macro_offset_doc.py --runs build/signoff --doc doc/macro_offset.md $(MACRO_DOC_FLAGS)
 
 clean:
 	rm -rf build
