@@ -86,7 +86,7 @@ crossings: all
 
 # Slicer trim on clkgen over the ten seeds of CI's trim rows at each corner,
 # outside CI. ff_hot runs beside ss_cold and then tt, two samples at a time
-# each, so four samples run at once. A sample takes 15 to 25 minutes on a
+# each, so four samples run at once. A sample takes 10 to 25 minutes on a
 # loaded machine, and the target about two and a half hours.
 TRIM_CLKGEN_CORNERS = tt ss_cold ff_hot
 TRIM_CLKGEN_RUNS = $(addprefix trim_clkgen_,$(TRIM_CLKGEN_CORNERS))

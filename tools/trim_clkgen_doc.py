@@ -181,7 +181,7 @@ def page(runs, samples):
         "at F's output after reset release, on top of F's common mode, so the search trims the filter's DC "
         "and the latch's offset together.",
         "",
-        f"A sample takes 15 to 25 minutes when four run at once, so the testbench runs outside CI as the bench {BENCH} "
+        f"A sample takes 10 to 25 minutes when four run at once, so the testbench runs outside CI as the bench {BENCH} "
         f"of {CONFIG}. "
         f"Each corner runs the samples 1 to {samples}. The sample number is the seed, so these are the same "
         "draws as the samples of CI's trim rows.",
