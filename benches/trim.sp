@@ -2,7 +2,7 @@ slicer start-up trim
 .include $ROOT/benches/trim_slicer.inc
 
 * Slicer clock pc and controller clock p2 from a kit-cell non-overlap pair.
-* With clkgen and its clock loads a sample takes 8 to 11 minutes
+* With clkgen and its clock loads a sample takes 10 to 25 minutes
 * (benches/trim_clkgen.sp), which thirty samples in CI cannot afford.
 xcki clk_b clk vdd 0 sg13g2_inv_1
 xcn1 ph1 clk_b p2_d vdd 0 sg13g2_nor2_1
