@@ -65,7 +65,7 @@ The tone testbenches read the F output 10 ns before p1 falls, where it holds its
 
 The trim controller's stock flow meets setup and hold with a 5% derate at both Liberty corners, with no router or DRC violation. The flow's DRC also reports 15 density and coverage items, which judge the fill of a whole chip and are printed apart as drc_density. The routed netlist gives the RTL's decisions in the logic testbench except in its reset-during-search case, where rst_n rises at the same instant as a clock edge and the netlist leaves reset one clock later. rst_n is not synchronised inside the macro, which is on signoff/pending.
 
-The trim testbench in CI makes the slicer clock and the controller clock from a kit-cell pair. The same trim on clkgen and the macro's clock loads (benches/trim_clkgen.sp) takes 10 to 25 minutes a sample, so it runs outside CI (`make trim_clkgen`). Over CI's ten trim seeds at tt, ss_cold and ff_hot every sample met both rows: at most 1.27, 1.22 and 1.77 mV after trim in 25.5 clocks, with filter DCs of -27.4 to +28.3 mV (doc/trim_clkgen.md, runs at 8519a6d, whose slicer, controller and trim testbench are those of this design).
+The trim testbench in CI makes the slicer clock and the controller clock from a kit-cell pair. The same trim on clkgen and the macro's clock loads (benches/trim_clkgen.sp) takes 10 to 25 minutes a sample, so it runs outside CI (`make trim_clkgen`). Over CI's ten trim seeds at tt, ss_cold and ff_hot every sample met both rows: at most 1.27, 1.22 and 1.77 mV after trim in 25.5 clocks, with filter DCs of -27.4 to +28.3 mV (doc/trim_clkgen.md, runs at 8519a6d, whose slicer, controller and trim testbench are those of this design, made before every testbench moved to trtol 7).
 
 In clocked operation the CMFB holds each output common mode a few tens of mV above vcmo (36 mV at F's output at tt in the chain run of 2cb5fd6). The testbenches preset each CMFB control node at the level that a resting copy of its OTA settles to, so a frozen-clock settling run starts at its operating point.
 
