@@ -24,8 +24,11 @@ xbck clk clk_src vdd 0 sg13g2_buf_4
 
 * Controller outputs at their reset values, through the kit cells that buffer
 * them in the top cell: sel low, so A samples vcmo, and code 01111 with the half
-* step on.
-vlo lo 0 0
+* step on. The low level comes from a Norton source, as the clock does: with
+* a 0 V source on the sel buffer's input the run stopped at tt at 10.0 us with
+* 'timestep too small' at node sel.
+ilo 0 lo 0
+rlo lo 0 50
 xbs sel lo vdd 0 sg13g2_buf_2
 xbsb sel_b lo vdd 0 sg13g2_inv_2
 xbt0 t0 vdd vdd 0 sg13g2_buf_1
