@@ -7,6 +7,7 @@
 .include ../design/integ_f.spice
 .include ../design/integ_g.spice
 .include ../design/slicer.spice
+.include ../design/input_mux.spice
 
 * Filter with the references, clocks, slicer and wire loads of the top cell,
 * without the trim controller. Its instance and net names are those of

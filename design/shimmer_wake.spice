@@ -7,6 +7,7 @@
 .include integ_f.spice
 .include integ_g.spice
 .include slicer.spice
+.include input_mux.spice
 .include trim_ctrl_cosim.spice
 
 .subckt shimmer_wake vdd vss vinp vinn clk rst_n wake ready
