@@ -17,7 +17,7 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
  bias ──► OTA currents, trim current      vref ──► vcmo (vdd/2), vcmi (vdd/4)
 ```
 
-The slicer trims the whole signal path. Through reset and the trim search the filter's inputs sample vcmo (cells/input_mux.spice, selected by ready), and the latch reads the F outputs directly, so the search cancels the filter's own DC offset at x5, which the offsets of the E, G and B amplifiers leave there, together with the latch's offset, at F's own common mode. rst_n must therefore stay low for 35 us after the supply starts, until the filter's common modes have recovered and its DC has settled.
+The slicer trims the whole signal path. Through reset and the trim search the filter's inputs sample vcmo (design/input_mux.spice, selected by ready), and the latch reads the F outputs directly, so the search cancels the filter's own DC offset at x5, which the offsets of the E, G and B amplifiers leave there, together with the latch's offset, at F's own common mode. rst_n must therefore stay low for 35 us after the supply starts, until the filter's common modes have recovered and its DC has settled.
 
 The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs (A, D and F) the common-mode loop trims part of the input pair's tail, and fixed tops from the bias set the branch current. The trim current is about 60% a resistor current, (vdd - Vgs)/R, and 40% the current difference of a small copy of the latch input pair with its gates spread by vdd/12, so that it follows the latch pair's gm over process and temperature and the trim step stays in its window at every corner and crossing.
 ```
