@@ -201,7 +201,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - V7
      - Each OTA's input offset enters every switched branch of its integrator as a DC input. The ladder's DC response carries it to x5 with gains of +3.27 from E, -4.06 from G and -0.21 from B (zero from A, D and F). The light OTAs carry 1.64 mV rms of offset at tt (24 copies with mismatch in the model's block run at 24f07e9), so x5 holds 25.7 mV of DC at three sigma, ten times slicer_offset's 2.5 mV. The first design trimmed the latch with its inputs shorted to vcmo and so never saw that DC, and no testbench ran the filter with mismatch.
      - serious
-     - The whole path is trimmed. Through reset and the search the filter's A inputs sample vcmo (design/input_mux.spice, selected by ready through kit buffers), and the latch reads the F outputs directly with no calibration switches, so the search cancels the filter's DC and the latch's offset together at F's own common mode. It was chosen over offset-compensated B, E and G because those would need offset-storage capacitors (a new array and layout), would have to earn their settling margin again, and would still leave the latch trimmed at vcmo (V8) and the residue of each auto-zero. The cost is a longer minimum reset time (V9) and a larger trim correction: the largest sum of the filter's DC and the latch's offset is 34.2 mV against a trim range of +-48.5 mV at tt. The model puts the offset at the decision after trim at 1.57 mV at most over 400 mismatch samples at tt. reject and settle now run the top cell without its controller with the input select high, and the chain's tone enters a quiet filter at ready.
+     - The whole path is trimmed. Through reset and the search the filter's A inputs sample vcmo (design/input_mux.spice, selected by ready through kit buffers), and the latch reads the F outputs directly with no calibration switches, so the search cancels the filter's DC and the latch's offset together at F's own common mode. It was chosen over offset-compensated B, E and G because those would need offset-storage capacitors (a new array and layout), would have to earn their settling margin again, and would still leave the latch trimmed at vcmo (V8) and the residue of each auto-zero. The cost is a longer minimum reset time (V9) and a larger trim correction: the largest sum of the filter's DC and the latch's offset is 34.2 mV against a trim range of +-48.5 mV at tt. The model puts the offset at the decision after trim at 1.57 mV at most over 400 mismatch samples at tt. The whole macro with mismatch from a dead supply at ss_cold (two seeds, doc/macro_offset.md) read +22.1 and -31.5 mV of DC at x5 before the search and -2.42 and +1.42 mV at the decision after it, the first outside the model's 1.66 mV at ss_cold and not explained yet (macro_offset on signoff/pending). reject and settle now run the top cell without its controller with the input select high, and the chain's tone enters a quiet filter at ready.
      - decision_offset row (model, every corner); trim testbench with the filter's DC drawn over +-30 mV for each sample at F's common mode (benches/trim_slicer.inc); make macro_offset (whole macro with mismatch from a dead supply, doc/macro_offset.md)
    * - V8
      - The latch was trimmed with both inputs at vcmo and used at F's output common mode, 36 mV above vcmo at tt, where its offset and step differ.
