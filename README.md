@@ -26,7 +26,7 @@ An error model (shimmer/model.py) rebuilds the filter's response from the extrac
 
 ## Results
 
-Every figure below comes from the sign-off run of commit ee61a79: `bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv. That run did not pass. Its reject testbench at ss_cold stopped with 'timestep too small' at 0.657 us (trouble with node vinp), so rejection1m has no ss_cold figure, and the run ended in SIGNOFF FAIL. The fault lies in the filter's input select and is not found yet. It is listed on signoff/pending, together with the earlier sign-off run of 1628452, whose select had its PMOS wells on vdd and whose chain at tt stopped at 10.4 us instead. The chain, reject, settle, stab, model and agree testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The model rows come from the error model with block parameters simulated at the same corner in the same run. RUNTIME_SENTENCE
+Every figure below comes from the sign-off run of commit ee61a79: `bash .ci/run` on a clean clone beside ../shared with an empty HOME, which leaves its table in build/signoff/shimmer_wake/spec/table.md and the figures of each run in spec/values.csv. That run did not pass. Its reject testbench at ss_cold stopped with 'timestep too small' at 0.657 us (trouble with node vinp), so rejection1m has no ss_cold figure, and the run ended in SIGNOFF FAIL. The fault lies in the filter's input select and is not found yet. It is listed on signoff/pending, together with the earlier sign-off run of 1628452, whose select had its PMOS wells on vdd and whose chain at tt stopped at 10.4 us instead. The chain, reject, settle, stab, model and agree testbenches simulate the extracted unit array with every other block as a schematic, and the other testbenches use schematics only. The model rows come from the error model with block parameters simulated at the same corner in the same run. The run took 48.0 minutes on this project's 8-core machine and 260 core-minutes (user and system time from `/usr/bin/time`), against a target of 150 and a ceiling of 200 (ci_budget on signoff/pending). Its reject run at ss_cold stopped after 0.66 us, so a complete run would take a few core-minutes more.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure below comes from the sign-off run of commit ee61a79: `bash .ci/run`
 
 The chain's tone now enters a quiet filter at ready, because the filter's inputs sample vcmo until then, and its gain is fitted together with the ladder's own modes. Its gain400 figures are therefore 0.005 to 0.05 dB above those of the former chain, which started from the steady state. The reject, settle and agree testbenches run the top cell without its controller, held as after ready. Every testbench runs at ngspice's default trtol of 7 (signoff/shimmer_wake.toml gives the comparison that allowed it).
 
-The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. The macro configuration ends in SIGNOFF OPEN. Three of its four planted faults are caught: the cut start-up device, the reversed trim bit order, and the strong OTA's PMOS current sources drawn at the kit's minimum length, which the model's window figure reads. The fourth, the strong OTA's PMOS cascodes drawn at the minimum length, is not caught, because gain boosting keeps A, D and F above 71 dB and the window figure needs them below about 54 dB. It stays in as a listed miss. pytest passed in the same run (309 passed, 1 listed miss, the A1 sign flip).
+The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. The macro configuration ends in SIGNOFF FAIL, because of the stopped reject run above. Three of its four planted faults are caught: the cut start-up device, the reversed trim bit order, and the strong OTA's PMOS current sources drawn at the kit's minimum length, which the model's window figure reads. The fourth, the strong OTA's PMOS cascodes drawn at the minimum length, is not caught, because gain boosting keeps A, D and F above 71 dB and the window figure needs them below about 54 dB. It stays in as a listed miss. pytest passed in the same run (377 passed, 1 listed miss, the A1 sign flip).
 
 The whole-path trim is checked outside CI too. From a dead supply the common modes settle 7.0 us after a 1 us ramp at ss_cold and 5.5 us at ff_hot (doc/powerup.md), and the powerup testbench stops at tt (powerup_tt_stop on signoff/pending). The trim on clkgen met both rows at all 30 samples (doc/trim_clkgen.md). The whole macro with mismatch from a dead supply ran at ss_cold only, and read -2.42 and +1.42 mV at the decision for its two seeds, the first outside the model's 1.66 mV (doc/macro_offset.md, macro_offset on signoff/pending).
 
