@@ -113,4 +113,4 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Chain gain in a ringing filter.** With the tone entering a quiet filter at ready, a plain tone fit over the chain's window read the filter's own transient and gave -2.23 dB at tt. The chain now fits the tone together with the ladder's modes, as agree does, which reads 0.116 dB from the integer-ratio gain at tt, against 0.064 dB from the steady-state preset of the former chain (c454327).
 - **Latch block run too slow.** Twelve latch copies on a 1 mV-a-clock ramp took 8 minutes of the model's run at tt. Six copies on a 2 mV-a-clock ramp at 8 MHz from a DC supply take about a minute, and read the same thresholds within one ramp step.
 - **Noise in the search.** The model's first decision offset counted the filter's sampled noise at x5 (1.02 mV rms at tt) in every vote and read 2.69 mV at tt over 400 samples. The offset that the trim leaves from mismatch is printed as decision_offset, and the search with noise as the stretch row decision_offset_noise. More votes narrow the tail only slowly (over 2000 samples at tt the largest is 3.48 mV with five votes, 2.70 mV with seven and 2.32 mV with fifteen), and fifteen would break the 40-clock limit, so T3 stays open.
-- **Stops at tt in long filter runs.** With the input select built from sw_tg cells, whose PMOS wells sit on the driven side, the power-up testbench at tt stopped with 'timestep too small' at 19.76 us, just after p1 fell, and the agree deck run for 12 us instead of 5.5 us stopped at 11.53 us, just before p1 rose. A select with its PMOS wells on vdd (caf40df) ran that 12 us agree deck to its end at tt, but the power-up testbench then stopped at 10.0 us at node sel, and the chain at tt in the sign-off run of 1628452 stopped at 10.40 us ('cause unrecorded'). The power-up testbench held sel's buffer input with an ideal 0 V source, and with a 50 Ohm Norton source in its place it ran past that point (a 10.5 us run). The select is back on sw_tg cells (ee61a79), with which the chain at tt and ss_cold had run to its end, and the power-up testbench keeps the Norton source. With both, the power-up testbench at tt stops at 6.26 us at node vinp, the well of the select's off PMOS. The cause of the stops is not found, and powerup_tt_stop stays on signoff/pending.
+- **Stops at tt in long filter runs.** With the input select built from sw_tg cells, whose PMOS wells sit on the driven side, the power-up testbench at tt stopped with 'timestep too small' at 19.76 us, just after p1 fell, and the agree deck run for 12 us instead of 5.5 us stopped at 11.53 us, just before p1 rose. A select with its PMOS wells on vdd (caf40df) ran that 12 us agree deck to its end at tt, but the power-up testbench then stopped at 10.0 us at node sel, and the chain at tt in the sign-off run of 1628452 stopped at 10.40 us ('cause unrecorded'). The power-up testbench held sel's buffer input with an ideal 0 V source, and with a 50 Ohm Norton source in its place it ran past that point (a 10.5 us run). The select is back on sw_tg cells (ee61a79), with which the chain at tt and ss_cold had run to its end, and the power-up testbench keeps the Norton source. With both, the power-up testbench at tt stops at 6.26 us at node vinp, the well of the select's off PMOS. The sign-off run of ee61a79 then stopped the reject testbench at ss_cold at 0.657 us at node vinp, the shortest deck found, and Norton sources on the select buffers' inputs only moved that stop to 0.531 us. The cause of the stops is not found, and powerup_tt_stop stays on signoff/pending.
