@@ -326,19 +326,61 @@ def phase_window(time, phase, vdd, after=0.0):
     return float(rises[0]), float(falls[0])
 
 
+def held_clocks(time, waves, vdd):
+    """Each held clock of a settle run: its p1 window and the p2 window that follows it."""
+    clocks = []
+    after = 0.0
+    while True:
+        try:
+            hold_one = phase_window(time, waves["p1"], vdd, after)
+            hold_two = phase_window(time, waves["p2"], vdd, after=hold_one[1])
+        except MeasureError:
+            break
+        clocks.append((hold_one, hold_two))
+        after = hold_two[1]
+    if not clocks:
+        raise MeasureError("no held clock has both phases")
+    return clocks
+
+
 SETTLE_STATES = {"a": "x1", "b": "x2", "d": "x3", "e": "x4", "f": "x5", "g": "x6"}
+# The settle testbench's runs: one clock of equal steps, then clocks of the chain's tone
+SETTLE_RUNS = {"equal": "settle.dat", "tone": "settle_tone.dat"}
+# A smaller step is not read, because 0.1% of it is below the simulator's accuracy
+STEP_FLOOR_V = 1e-3
+
+
+def transfer_steps(time, waves, vdd, floor=STEP_FLOOR_V):
+    """Every transfer of a settle run whose step clears the floor.
+
+    Yields the integrator, the clock's index, and the start and end of its held phase.
+    """
+    for clock, (hold_one, hold_two) in enumerate(held_clocks(time, waves, vdd)):
+        for integrator, state in SETTLE_STATES.items():
+            start, end = hold_two if integrator in "adf" else hold_one
+            output = waves[state + "p"] - waves[state + "n"]
+            before, final = np.interp([start, end - 5e-9], time, output)
+            if abs(final - before) >= floor:
+                yield integrator, clock, start, end
 
 
 def settle(folder, vdd):
+    """Worst settling time of each integrator over every readable transfer of the settle runs."""
     names = [f"x{k}{h}" for k in range(1, 7) for h in "pn"] + ["p1", "p2"]
-    time, waves = read_wrdata(Path(folder) / "settle.dat", names)
-    hold_one = phase_window(time, waves["p1"], vdd)
-    hold_two = phase_window(time, waves["p2"], vdd, after=hold_one[1])
-    figures = {}
-    for integrator, state in SETTLE_STATES.items():
-        window = hold_two if integrator in "adf" else hold_one
-        output = waves[state + "p"] - waves[state + "n"]
-        seconds, step = settle_time(time, output, *window)
+    figures, worst = {}, {}
+    for run, file in SETTLE_RUNS.items():
+        time, waves = read_wrdata(Path(folder) / file, names)
+        for integrator, clock, start, end in transfer_steps(time, waves, vdd):
+            output = waves[SETTLE_STATES[integrator] + "p"] - waves[SETTLE_STATES[integrator] + "n"]
+            seconds, step = settle_time(time, output, start, end)
+            key = f"settle_{integrator}_{run}_ns"
+            figures[key] = max(figures.get(key, 0.0), seconds * 1e9)
+            if integrator not in worst or seconds > worst[integrator][0]:
+                worst[integrator] = (seconds, step)
+    missing = [name for name in SETTLE_STATES if name not in worst]
+    if missing:
+        raise MeasureError(f"no step of {', '.join(missing)} clears {STEP_FLOOR_V * 1e3:g} mV")
+    for integrator, (seconds, step) in worst.items():
         figures[f"settle_{integrator}_ns"] = seconds * 1e9
         figures[f"step_{integrator}_mv"] = step * 1e3
     return figures

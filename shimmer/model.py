@@ -396,29 +396,30 @@ def settle_errors(time, waves, vdd, window=SETTLE_WINDOW_S):
     """Share of each integrator's step still missing when the settling window closes.
 
     Positive where the output is still short of its final value, negative where
-    it has overshot. The final value is read just before the held phase ends.
+    it has overshot. The final value is read just before each held phase ends.
+    In the coupled A, D and F transfer the missing part follows the whole step
+    vector rather than one output's step, so the share is fitted by least
+    squares over every held clock whose step clears the floor.
     """
-    hold_one = measure.phase_window(time, waves["p1"], vdd)
-    hold_two = measure.phase_window(time, waves["p2"], vdd, after=hold_one[1])
-    errors = {}
-    for name, state in measure.SETTLE_STATES.items():
-        start, end = hold_two if name in "adf" else hold_one
+    products, squares = dict.fromkeys(INTEGRATORS, 0.0), dict.fromkeys(INTEGRATORS, 0.0)
+    for name, _, start, end in measure.transfer_steps(time, waves, vdd):
         if start + window >= end - 5e-9:
             raise MeasureError(f"the held phase of {name} is shorter than the settling window")
-        output = waves[state + "p"] - waves[state + "n"]
-        before, final = np.interp([start, end - 5e-9], time, output)
-        at_window = float(np.interp(start + window, time, output))
-        if abs(final - before) < 1e-3:
-            raise MeasureError(f"the step of {name} is only {(final - before) * 1e3:.3f} mV")
-        errors[name] = float((final - at_window) / (final - before))
-    return errors
+        output = waves[measure.SETTLE_STATES[name] + "p"] - waves[measure.SETTLE_STATES[name] + "n"]
+        before, at_window, final = np.interp([start, start + window, end - 5e-9], time, output)
+        products[name] += (final - at_window) * (final - before)
+        squares[name] += (final - before) ** 2
+    flat = [name for name in INTEGRATORS if squares[name] == 0]
+    if flat:
+        raise MeasureError(f"no step of {', '.join(flat)} clears {measure.STEP_FLOOR_V * 1e3:g} mV")
+    return {name: products[name] / squares[name] for name in INTEGRATORS}
 
 
 def run_settle(header, netlist, folder, vdd):
-    """The coupled settling of every integrator from the settle testbench at this corner."""
+    """The coupled settling of every integrator over the tone clocks of the settle testbench at this corner."""
     run_deck(folder, "settle", bench_deck("settle", header, netlist))
     names = [f"x{k}{h}" for k in range(1, 7) for h in "pn"] + ["p1", "p2"]
-    time, waves = measure.read_wrdata(Path(folder) / "settle.dat", names)
+    time, waves = measure.read_wrdata(Path(folder) / measure.SETTLE_RUNS["tone"], names)
     return settle_errors(time, waves, vdd)
 
 

@@ -195,22 +195,98 @@ def test_settle_rejects_bad_windows():
         measure.settle_time(time, time, 0.1e-6, 2e-6)
 
 
-def test_settle_reads_each_phase(tmp_path):
-    print("A, D and F settle in p2 and B, E and G in p1")
-    time = np.arange(0, 2.04e-6, 0.2e-9)
-    p1 = np.where((time > 20e-9) & (time < 1.02e-6), VDD, 0.0)
-    p2 = np.where((time > 1.023e-6) & (time < 2.02e-6), VDD, 0.0)
+def held_clock_waves(transfers, hold=0.5e-6):
+    """Settle-run columns of held clocks: transfers[k][integrator] = (step, tau) in clock k.
+
+    Each phase has 1 ns linear edges and crosses vdd/2 where its steps start.
+    """
+    clocks = len(transfers)
+    time = np.arange(0, 20e-9 + 2 * clocks * hold + 20e-9, 0.2e-9)
+    edges = {"p1": [], "p2": []}
+    values = {integrator: np.zeros_like(time) for integrator in "abdefg"}
+    for k, transfer in enumerate(transfers):
+        first = 20e-9 + 2 * k * hold
+        edges["p1"].append((first, first + hold - 2e-9))
+        edges["p2"].append((first + hold + 1e-9, first + 2 * hold - 2e-9))
+        for integrator, (step, tau) in transfer.items():
+            start = edges["p2" if integrator in "adf" else "p1"][-1][0]
+            values[integrator] += step * (1 - np.exp(-np.maximum(time - start, 0.0) / tau))
+    phases = []
+    for name in ("p1", "p2"):
+        corners = [(0.0, 0.0)]
+        for rise, fall in edges[name]:
+            corners += [(rise - 0.5e-9, 0.0), (rise + 0.5e-9, VDD), (fall - 0.5e-9, VDD), (fall + 0.5e-9, 0.0)]
+        corners.append((time[-1], 0.0))
+        phases.append(np.interp(time, *zip(*corners)))
     columns = []
-    for k, integrator in enumerate("abdefg"):
-        start, tau = (1.023e-6, 5e-9 * (k + 1)) if integrator in "adf" else (20e-9, 4e-9 * (k + 1))
-        value = np.where(time < start, 0.0, 0.1 * (1 - np.exp(-(time - start) / tau)))
-        columns += [value / 2 + 0.6, -value / 2 + 0.6]
-    columns += [p1, p2]
-    np.savetxt(tmp_path / "settle.dat", np.column_stack([part for column in columns for part in (time, column)]))
+    for integrator in "abdefg":
+        columns += [values[integrator] / 2 + 0.6, -values[integrator] / 2 + 0.6]
+    return np.column_stack([part for column in columns + phases for part in (time, column)])
+
+
+def settle_transfers(taus, step=0.1):
+    return {integrator: (step, tau) for integrator, tau in zip("abdefg", taus)}
+
+
+def test_settle_reads_each_phase(tmp_path):
+    print("A, D and F settle in p2 and B, E and G in p1, in one clock and in three")
+    equal = [5e-9 * (k + 1) if name in "adf" else 4e-9 * (k + 1) for k, name in enumerate("abdefg")]
+    np.savetxt(tmp_path / "settle.dat", held_clock_waves([settle_transfers(equal)]))
+    quick = settle_transfers([4e-9] * 6, step=0.02)
+    np.savetxt(tmp_path / "settle_tone.dat", held_clock_waves([quick] * 3))
     figures = measure.settle(tmp_path, VDD)
-    for k, integrator in enumerate("abdefg"):
-        tau = 5e-9 * (k + 1) if integrator in "adf" else 4e-9 * (k + 1)
+    for integrator, tau in zip("abdefg", equal):
         assert figures[f"settle_{integrator}_ns"] == pytest.approx(tau * 1e9 * np.log(1000), rel=5e-3)
+        assert figures[f"settle_{integrator}_tone_ns"] == pytest.approx(4 * np.log(1000), rel=5e-3)
+        assert figures[f"step_{integrator}_mv"] == pytest.approx(100, rel=1e-3)
+
+
+def test_settle_takes_the_worst_clock_of_either_run(tmp_path):
+    print("the slowest transfer wins, whichever run and clock holds it")
+    fast, slow = settle_transfers([3e-9] * 6), settle_transfers([12e-9] * 6, step=-0.03)
+    for equal, tone in (([slow], [fast, fast, fast]), ([fast], [fast, slow, fast]), ([fast], [fast, fast, slow])):
+        np.savetxt(tmp_path / "settle.dat", held_clock_waves(equal))
+        np.savetxt(tmp_path / "settle_tone.dat", held_clock_waves(tone))
+        figures = measure.settle(tmp_path, VDD)
+        for integrator in "abdefg":
+            assert figures[f"settle_{integrator}_ns"] == pytest.approx(12 * np.log(1000), rel=5e-3)
+            assert figures[f"step_{integrator}_mv"] == pytest.approx(-30, rel=1e-3)
+
+
+def test_settle_skips_steps_under_the_floor(tmp_path):
+    print("a 0.4 mV step is not read, and an integrator with no step above 1 mV fails")
+    fast = settle_transfers([3e-9] * 6)
+    small = dict(fast, b=(0.4e-3, 60e-9))
+    np.savetxt(tmp_path / "settle.dat", held_clock_waves([fast]))
+    np.savetxt(tmp_path / "settle_tone.dat", held_clock_waves([fast, small, fast]))
+    assert measure.settle(tmp_path, VDD)["settle_b_ns"] == pytest.approx(3 * np.log(1000), rel=5e-3)
+    np.savetxt(tmp_path / "settle.dat", held_clock_waves([small]))
+    np.savetxt(tmp_path / "settle_tone.dat", held_clock_waves([small] * 3))
+    with pytest.raises(measure.MeasureError, match="no step of b"):
+        measure.settle(tmp_path, VDD)
+
+
+def test_settle_needs_both_runs(tmp_path):
+    print("a missing or garbled run must fail")
+    np.savetxt(tmp_path / "settle.dat", held_clock_waves([settle_transfers([3e-9] * 6)]))
+    with pytest.raises(measure.MeasureError):
+        measure.settle(tmp_path, VDD)
+    (tmp_path / "settle_tone.dat").write_text("1e-9 0.6 garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.settle(tmp_path, VDD)
+
+
+def test_held_clocks_pair_each_p1_with_the_next_p2():
+    print("three held clocks give three windows in order, p2 after p1")
+    table = held_clock_waves([settle_transfers([3e-9] * 6)] * 3)
+    time = table[:, 0]
+    waves = {"p1": table[:, 25], "p2": table[:, 27]}
+    clocks = measure.held_clocks(time, waves, VDD)
+    assert len(clocks) == 3
+    for k, (one, two) in enumerate(clocks):
+        assert one[0] == pytest.approx(20e-9 + k * 1e-6, abs=1e-12)
+        assert one[1] < two[0] < two[1]
+        assert two[1] == pytest.approx(20e-9 + (k + 1) * 1e-6 - 2e-9, abs=1e-12)
 
 
 def test_wake_release_edge_is_not_a_period():

@@ -267,6 +267,34 @@ def test_settle_error_refuses_a_flat_output():
         model.settle_errors(time, waves, 1.2)
 
 
+def test_settle_error_is_fitted_over_the_clocks():
+    print("three clocks leave 1, 2 and 4 per mille of steps of 10, 20 and -40 mV: the fit weighs by the step")
+    hold = 0.5e-6
+    time = np.arange(0, 3.1e-6, 0.25e-9)
+    waves = {"p1": np.zeros_like(time), "p2": np.zeros_like(time)}
+    shares, steps = (1e-3, 2e-3, 4e-3), (0.01, 0.02, -0.04)
+    outputs = {state: np.zeros_like(time) for state in ("x1", "x2", "x3", "x4", "x5", "x6")}
+    for k, (share, step) in enumerate(zip(shares, steps)):
+        first = 20e-9 + 2 * k * hold
+        waves["p1"] += np.interp(time, [first - 0.5e-9, first + 0.5e-9, first + hold - 2.5e-9, first + hold - 1.5e-9],
+                                 [0, 1.2, 1.2, 0], left=0, right=0)
+        rise = first + hold + 1e-9
+        waves["p2"] += np.interp(time, [rise - 0.5e-9, rise + 0.5e-9, first + 2 * hold - 2.5e-9, first + 2 * hold - 1.5e-9],
+                                 [0, 1.2, 1.2, 0], left=0, right=0)
+        for state in outputs:
+            start = rise if state in ("x1", "x3", "x5") else first
+            # a straight approach that leaves exactly the share at 100 ns and is done at 200 ns
+            left = np.clip(1 - (time - start) / 100e-9, 0, None) * (1 - share) + np.clip(2 - (time - start) / 100e-9, 0, 1) * share
+            outputs[state] += np.where(time < start, 0.0, step * (1 - left))
+    for state, value in outputs.items():
+        waves[state + "p"], waves[state + "n"] = 0.6 + value / 2, 0.6 - value / 2
+    errors = model.settle_errors(time, waves, 1.2)
+    expected = sum(share * step ** 2 for share, step in zip(shares, steps)) / sum(step ** 2 for step in steps)
+    assert expected == pytest.approx(3.4762e-3, rel=1e-4)
+    for name in model.INTEGRATORS:
+        assert errors[name] == pytest.approx(expected, rel=1e-3)
+
+
 def test_trim_step_log_must_hold_one_figure(tmp_path, monkeypatch):
     logs = iter(["trim_step_mv = 3.1\n", "nothing here\n", "trim_step_mv = 3.1\ntrim_step_mv = 3.2\n",
                  "trim_step_mv = abc\n"])
