@@ -20,9 +20,10 @@
 * only, at the level that a resting copy of its OTA settles to, and is
 * released 10 ps later. The copies run on their own supply, bias and references,
 * so the supply current of the macro is not changed.
-.subckt preset_rest vdd vss ib_strong ib_light cmc_strong cmc_light
+.subckt preset_rest vdd vss ib_strong ib_medium ib_light cmc_strong cmc_medium cmc_light
 xref vdd vss vcmo vcmi vref
 xos vdd vss ssp ssn sxp sxn cmc_strong svcb ib_strong ota_strong
+xom vdd vss msp msn mxp mxn cmc_medium mvcb ib_medium ota_medium
 xol vdd vss lsp lsn lxp lxn cmc_light lvcb ib_light ota_light
 * DC servo: summing nodes at vcmi, control node by the CMFB's DC law
 rssp ssp mssp 10meg
@@ -31,6 +32,12 @@ bssp mssp vss v=v(vcmi)-0.5*(v(sxp)-v(sxn))
 bssn mssn vss v=v(vcmi)+0.5*(v(sxp)-v(sxn))
 rscm cmc_strong kscm 10meg
 bscm kscm vss v=v(svcb)+0.5*(v(sxp)+v(sxn))-v(vcmo)
+rmsp msp mmsp 10meg
+rmsn msn mmsn 10meg
+bmsp mmsp vss v=v(vcmi)-0.5*(v(mxp)-v(mxn))
+bmsn mmsn vss v=v(vcmi)+0.5*(v(mxp)-v(mxn))
+rmcm cmc_medium kmcm 10meg
+bmcm kmcm vss v=v(mvcb)+0.5*(v(mxp)+v(mxn))-v(vcmo)
 rlsp lsp mlsp 10meg
 rlsn lsn mlsn 10meg
 blsp mlsp vss v=v(vcmi)-0.5*(v(lxp)-v(lxn))
@@ -41,14 +48,14 @@ blcm klcm vss v=v(lvcb)+0.5*(v(lxp)+v(lxn))-v(vcmo)
 vrest vrest 0 {vdd}
 xrb vrest 0 rib_a rib_b rib_d rib_e rib_f rib_g rib_t bias
 xrt rib_t rib_t 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xrest vrest 0 rib_a rib_b rcmc_s rcmc_l preset_rest
+xrest vrest 0 rib_a rib_f rib_b rcmc_s rcmc_m rcmc_l preset_rest
 .model presw sw vt=0.5 vh=0.2 ron=1k roff=1e16
 vpre pre 0 pwl(0 1 10p 0)
 spra xdut.cmca rcmc_s pre 0 presw
 sprb xdut.cmcb rcmc_l pre 0 presw
 sprd xdut.cmcd rcmc_s pre 0 presw
 spre xdut.cmce rcmc_l pre 0 presw
-sprf xdut.cmcf rcmc_s pre 0 presw
+sprf xdut.cmcf rcmc_m pre 0 presw
 sprg xdut.cmcg rcmc_l pre 0 presw
 
 * The ping-pong capacitor that holds vin(-1) is the one that transfers when

@@ -11,14 +11,14 @@ xrf vfr vss vss rppd w=0.5u l=46u b=1                   $ 48 kOhm, fold nodes ne
 
 * input pair and tail
 * The common-mode loop trims the tail, so the tops alone set the branch current.
-xp4 tail vcb vdd vdd sg13_lv_pmos w=216u l=1u ng=36    $ 190 uA, 36 times the diode
-xp4c tail cmc vdd vdd sg13_lv_pmos w=114u l=1u ng=19   $ common-mode share, 60 uA at tt, 19 fingers hold cmc near 0.75 V at tt
-xp1a fn inp tail tail sg13_lv_pmos w=480u l=0.18u ng=48  $ gm/ID 25 at 120 uA for 3 mS, its 0.2 pF is under 10% of the summing node
-xp1b fp inn tail tail sg13_lv_pmos w=480u l=0.18u ng=48  $ as xp1a
+xp4 tail vcb vdd vdd sg13_lv_pmos w=300u l=1u ng=50    $ 270 uA, 50 times the diode
+xp4c tail cmc vdd vdd sg13_lv_pmos w=162u l=1u ng=27   $ common-mode share, 90 uA at tt, 27 fingers hold cmc near 0.75 V at tt
+xp1a fn inp tail tail sg13_lv_pmos w=670u l=0.18u ng=67  $ 4.5 mS at 180 uA (3.4 mS at ss_cold) for the slow mode of the A and D loop, 0.29 pF
+xp1b fp inn tail tail sg13_lv_pmos w=670u l=0.18u ng=67  $ as xp1a
 
 * fold sinks
-xn1a fp ib vss vss sg13_lv_nmos w=66u l=1u ng=33       $ 165 uA, half the pair plus the branch
-xn1b fn ib vss vss sg13_lv_nmos w=66u l=1u ng=33  $ as xn1a
+xn1a fp ib vss vss sg13_lv_nmos w=88u l=1u ng=44       $ 210 uA, half the pair plus the branch
+xn1b fn ib vss vss sg13_lv_nmos w=88u l=1u ng=44  $ as xn1a
 
 * NMOS cascodes, gates boosted
 xn7a outp gp fp vss sg13_lv_nmos w=50u l=0.5u ng=10    $ weak inversion at the branch current, low vdsat for the output swing
@@ -40,7 +40,7 @@ xna2 d2p d2p vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
 xnan mp d2p vss vss sg13_lv_nmos w=4.5u l=1.5u ng=1  $ as xna1
 xpad mp mp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1      $ push mirror, short L keeps its pole far above the crossover
 xpam gp mp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1  $ as xpad
-xca1 gp vss cap_cmim w=7u l=7u                          $ two units keep the booster crossover below the hold-phase crossover of F
+xca1 gp vss cap_cmim w=7u l=7u                          $ two units keep the booster crossover below the hold-phase crossover of A and D
 xca2 gp vss cap_cmim w=7u l=7u  $ as xca1
 
 * gain-boost amplifier for fn

@@ -6,7 +6,7 @@
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
 
 * amplifier and common-mode loop
-xota vdd vss sfn sfp ofp ofn cmc vcb ib ota_strong
+xota vdd vss sfn sfp ofp ofn cmc vcb ib ota_medium
 xcm vdd vss x5p x5n cmc vcb vcmo p1 p1_b p2 p2_b cmfb_sc
 
 * shared top plates

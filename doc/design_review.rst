@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model, the tone testbenches and the controller's stock flow gave M1 to M6. A reading of the whole circuit across its blocks gave V7 to V9, and the model of the trim search T3. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
+The plan was reviewed before design work by working concrete cases through it by hand. A second reading of the plan added S1 and S2. After the first circuit ran, the landed design was measured one testbench at one corner at a time, which gave V1 to V6, and a reading of the revised plan against that circuit gave R10 to R16. The crossings gave X1 to X5 and the trim reference T1 and T2. The error model, the tone testbenches and the controller's stock flow gave M1 to M6. A reading of the whole circuit across its blocks gave V7 to V9 and the tone clocks of the settle testbench V10, and the model of the trim search T3. The table keeps each failing case, its severity, the fix and the test or run that covers it. A case marked open is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - R1
      - The unswitched A4, D1, D2 and F3 close a delay-free loop between A, D and F, whose slow mode settles three to four times slower than one integrator alone. A settle testbench that holds the far ends of the couplings passes while the filter is unsettled.
      - serious
-     - A, D and F are sized, settled and judged together. The OTA comes in two sizes (ota_strong, ota_light) and the unit is 7 um.
+     - A, D and F are sized, settled and judged together. The OTA comes in three sizes (ota_strong for A and D, ota_medium for F, ota_light for B, E and G) and the unit is 7 um.
      - settle testbench on the whole macro with every coupling live (benches/settle.sp)
    * - R2
      - Two A1 branches on opposite phases give A1(1+z^-1/2): +0.33 dB at 400 kHz, +2.3 dB at 1 MHz, and 29.99 dB of rejection.
@@ -223,3 +223,8 @@ The plan was reviewed before design work by working concrete cases through it by
      - moderate
      - Not explained yet. Every one of the 30 samples on clkgen was trimmed to 1.77 mV or less, with filter DCs over +-28 mV on top of those latch offsets.
      - model (latch offsets), make trim_clkgen, latch_sigma on signoff/pending
+   * - V10
+     - Equal preset steps excited the A and D slow mode less than tone steps, hiding D's 117 ns at ss_cold.
+     - serious
+     - settle adds tone clocks. A and D carry 1.4 times the pair current, F less.
+     - settle testbench

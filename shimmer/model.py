@@ -37,7 +37,7 @@ SWITCHED = {
 }
 UNSWITCHED = {"a": ("a4",), "b": (), "d": ("d1", "d2"), "e": (), "f": ("f3",), "g": ()}
 INTEGRATORS = ladder.DENOMINATORS
-OTA_KIND = {"a": "strong", "b": "light", "d": "strong", "e": "light", "f": "strong", "g": "light"}
+OTA_KIND = {"a": "strong", "b": "light", "d": "strong", "e": "light", "f": "medium", "g": "light"}
 
 # Trim search: from the top of five bits, five votes a bit after one start clock,
 # then the half step. The code 01111 with the half step is the DAC's zero.
@@ -68,7 +68,7 @@ class Blocks:
     noise_v2: dict = field(default_factory=lambda: dict.fromkeys(INTEGRATORS, 0.0))
     trim_step_v: float = 0.0
     temp_c: float = 27.0
-    ota_offset_v: dict = field(default_factory=lambda: {"strong": 0.0, "light": 0.0})
+    ota_offset_v: dict = field(default_factory=lambda: {"strong": 0.0, "medium": 0.0, "light": 0.0})
     latch_offset_v: float = 0.0
 
     def __post_init__(self):
@@ -85,8 +85,8 @@ class Blocks:
         if min(self.noise_v2.values()) < 0 or self.trim_step_v < 0:
             raise ValueError("a noise variance or trim step is negative")
         offsets = [*self.ota_offset_v.values(), self.latch_offset_v]
-        if sorted(self.ota_offset_v) != ["light", "strong"] or not all(np.isfinite(v) and v >= 0 for v in offsets):
-            raise ValueError("the offsets must be finite rms values of the strong and light OTAs and the latch")
+        if sorted(self.ota_offset_v) != sorted(set(OTA_KIND.values())) or not all(np.isfinite(v) and v >= 0 for v in offsets):
+            raise ValueError("the offsets must be finite rms values of the strong, medium and light OTAs and the latch")
 
 
 def ideal_blocks():
@@ -535,8 +535,8 @@ def report(result, blocks, samples=SAMPLES):
     print("model: noise_uv is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis")
     gains = result["dc_gains"]
     print("model: DC at x5 for 1 V of OTA offset: " + ", ".join(f"{name.upper()} {gains[name]:+.3f}" for name in INTEGRATORS)
-          + f"; OTA offsets {blocks.ota_offset_v['strong'] * 1e3:.2f} mV rms strong and "
-          f"{blocks.ota_offset_v['light'] * 1e3:.2f} mV rms light, latch {blocks.latch_offset_v * 1e3:.2f} mV rms "
+          + "; OTA offsets " + ", ".join(f"{value * 1e3:.2f} mV rms {kind}" for kind, value in blocks.ota_offset_v.items())
+          + f", latch {blocks.latch_offset_v * 1e3:.2f} mV rms "
           "(block mismatch runs)")
     print(f"model: filter DC at x5 {result['filter_dc_mv']:.1f} mV at three sigma, largest sum with the latch "
           f"{result['path_offset_mv']:.1f} mV against a trim range of +-{result['trim_range_mv']:.1f} mV")

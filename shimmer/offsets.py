@@ -8,9 +8,10 @@ import numpy as np
 
 from .measure import MeasureError, load_table, run_ngspice
 
-# Copies in one run: each bias cell feeds three strong and three light OTAs, as in the filter
+# Copies in one run: each bias cell feeds two strong, one medium and three light OTAs, as in the filter
 GROUPS = 8
 LATCHES = 6
+OTA_KINDS = ("strong", "medium", "light")
 SEED = 20261225
 
 # Latch ramp: 2 mV a clock over +-24 mV, around F's output common mode. The
@@ -23,7 +24,7 @@ RAMP_CLOCKS = 24
 COMMON_SHIFT_V = 30e-3
 
 MOS_LIBRARY = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)(mos_\w+?)\s*$", re.I | re.M)
-OFFSET_LINE = re.compile(r"^\s*(off_[sl]\d+)\s*=\s*(\S+)\s*$", re.M)
+OFFSET_LINE = re.compile(r"^\s*(off_[sml]\d+)\s*=\s*(\S+)\s*$", re.M)
 
 
 def mismatch_header(header, folder):
@@ -50,14 +51,14 @@ def mismatch_header(header, folder):
 
 
 def ota_deck(header, netlist, groups=GROUPS):
-    """Strong and light OTAs in unity feedback, each through a DC servo, so each output reads its own offset."""
+    """The OTAs of each integrator in unity feedback, each through a DC servo, so each output reads its own offset."""
     lines = ["OTA offsets with mismatch", f".include {header}", f".include {netlist}", ".param mc_mm_switch=1",
              "vdd vdd 0 {vdd}", "xref vdd 0 vcmo vcmi vref"]
     names = []
     for group in range(groups):
         lines.append(f"xb{group} vdd 0 ia{group} ib{group} id{group} ie{group} if{group} ig{group} it{group} bias")
         lines.append(f"xt{group} it{group} it{group} 0 0 sg13_lv_nmos w=2u l=1u ng=1")
-        for kind, cell, currents in (("s", "ota_strong", "adf"), ("l", "ota_light", "beg")):
+        for kind, cell, currents in (("s", "ota_strong", "ad"), ("m", "ota_medium", "f"), ("l", "ota_light", "beg")):
             for current in currents:
                 name = f"{kind}{len([n for n in names if n[0] == kind])}"
                 names.append(name)
@@ -96,15 +97,14 @@ def read_offsets(log, names):
 
 
 def ota_offsets(header, netlist, folder):
-    """Input offsets in volts of the strong and the light OTA copies at the corner."""
+    """Input offsets in volts of the strong, medium and light OTA copies at the corner."""
     folder = Path(folder)
     text, names = ota_deck(mismatch_header(header, folder), netlist)
     values = read_offsets(run_ngspice(folder, "ota_offset", text, "offsets"), names)
-    strong = values[[name[0] == "s" for name in names]]
-    light = values[[name[0] == "l" for name in names]]
-    print(f"offsets: OTA offsets {np.std(strong) * 1e3:.2f} mV rms strong, {np.std(light) * 1e3:.2f} mV rms light",
+    kinds = {kind: values[[name[0] == kind[0] for name in names]] for kind in OTA_KINDS}
+    print("offsets: OTA offsets " + ", ".join(f"{np.std(found) * 1e3:.2f} mV rms {kind}" for kind, found in kinds.items()),
           file=sys.stderr)
-    return {"strong": strong, "light": light}
+    return kinds
 
 
 def latch_deck(header, netlist, latches=LATCHES):

@@ -20,7 +20,7 @@ INTEGRATORS = {
     "g": ("og", "x6", "sg", "cmcg"),
 }
 # OTA cell of each integrator
-CELLS = {"a": "ota_strong", "b": "ota_light", "d": "ota_strong", "e": "ota_light", "f": "ota_strong", "g": "ota_light"}
+CELLS = {"a": "ota_strong", "b": "ota_light", "d": "ota_strong", "e": "ota_light", "f": "ota_medium", "g": "ota_light"}
 PHASES = {"p1": "vdd", "p2": "0"}
 MAIN_PHASES = "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b"
 QUALIFIED_PHASES = ("p1q p1q_b p1qe p1qe_b p1nq p1nq_b p1nqe p1nqe_b "

@@ -342,9 +342,9 @@ def test_ladder_ratios_of_equal_capacitors():
     assert array_window.ladder_ratios(capacitor) == pytest.approx(PAPER)
 
 
-def offset_blocks(strong=0.0, light=0.0, latch=0.0, step=3e-3):
+def offset_blocks(strong=0.0, light=0.0, latch=0.0, step=3e-3, medium=0.0):
     blocks = blocks_with()
-    blocks.ota_offset_v = {"strong": strong, "light": light}
+    blocks.ota_offset_v = {"strong": strong, "medium": medium, "light": light}
     blocks.latch_offset_v = latch
     blocks.trim_step_v = step
     return blocks
@@ -427,8 +427,12 @@ def test_dc_settle_time_grows_with_the_offsets():
 
 
 def test_blocks_refuse_a_negative_or_missing_offset():
-    print("offsets must be rms values of both OTA kinds")
+    print("offsets must be rms values of every OTA kind")
     with pytest.raises(ValueError):
         model.Blocks(gain_db=dict.fromkeys(model.INTEGRATORS, 80.0), ota_offset_v={"strong": 1e-3})
+    with pytest.raises(ValueError):
+        model.Blocks(gain_db=dict.fromkeys(model.INTEGRATORS, 80.0), ota_offset_v={"strong": 1e-3, "light": 1e-3})
+    model.Blocks(gain_db=dict.fromkeys(model.INTEGRATORS, 80.0),
+                 ota_offset_v={"strong": 1e-3, "medium": 1e-3, "light": 1e-3})
     with pytest.raises(ValueError):
         model.Blocks(gain_db=dict.fromkeys(model.INTEGRATORS, 80.0), latch_offset_v=-1e-3)

@@ -34,18 +34,21 @@ def test_mismatch_header_refuses_a_header_without_mos_or_already_drawn(tmp_path)
             offsets.mismatch_header(tmp_path / name, tmp_path / "run")
 
 
-def test_ota_deck_feeds_three_of_each_kind_from_each_bias_cell():
-    print("copies and bias cells of the OTA deck")
+def test_ota_deck_feeds_each_integrators_kind_from_each_bias_cell():
+    print("copies and bias cells of the OTA deck: A and D strong, F medium, B, E and G light")
     text, names = offsets.ota_deck("/h.spice", "/n.spice", groups=2)
-    assert len(names) == 12 and sum(name[0] == "s" for name in names) == 6
-    assert text.count(" bias\n") == 2 and text.count(" ota_light\n") == 6 and text.count(" ota_strong\n") == 6
+    assert len(names) == 12 and [sum(name[0] == kind for name in names) for kind in "sml"] == [4, 2, 6]
+    assert text.count(" bias\n") == 2
+    assert [text.count(f" ota_{kind}\n") for kind in ("strong", "medium", "light")] == [4, 2, 6]
+    for group in range(2):
+        assert f"ia{group} ota_strong\n" in text and f"id{group} ota_strong\n" in text and f"if{group} ota_medium\n" in text
     assert ".param mc_mm_switch=1" in text
 
 
 def test_offsets_are_read_for_every_copy():
     print("offsets printed by ngspice, and missing or garbled ones")
-    log = "off_s0 = 1.500000e-03\noff_l0 = -2.250000e-03\n"
-    assert offsets.read_offsets(log, ["s0", "l0"]) == pytest.approx([1.5e-3, -2.25e-3])
+    log = "off_s0 = 1.500000e-03\noff_l0 = -2.250000e-03\noff_m0 = 4.0e-04\n"
+    assert offsets.read_offsets(log, ["s0", "l0", "m0"]) == pytest.approx([1.5e-3, -2.25e-3, 0.4e-3])
     with pytest.raises(MeasureError):
         offsets.read_offsets(log, ["s0", "l0", "l1"])
     with pytest.raises(MeasureError):

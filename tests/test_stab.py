@@ -121,7 +121,7 @@ def test_read_ac_rejects_bad_files(tmp_path):
 
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = (ROOT / "cells/ota_strong.spice").read_text() + (ROOT / "cells/ota_light.spice").read_text()
+CELLS = "".join((ROOT / f"cells/ota_{kind}.spice").read_text() for kind in ("strong", "medium", "light"))
 STATE_OF_OTA = {ota: state for ota, state, _, _ in stab.INTEGRATORS.values()}
 
 
@@ -286,7 +286,7 @@ def test_worst_takes_each_figure_from_its_own_phase():
 
 def test_booster_probe_breaks_only_the_cascode_gate():
     print("the probed copy moves the p cascode gate to gpc and leaves every other net")
-    for cell in ("ota_strong", "ota_light"):
+    for cell in ("ota_strong", "ota_medium", "ota_light"):
         original = stab.subcircuit(CELLS, cell)
         probed = stab.boost_probe(CELLS, cell).splitlines()
         assert probed[0].split()[1] == f"{cell}_boost"
@@ -301,7 +301,7 @@ def test_booster_probe_breaks_only_the_cascode_gate():
 def test_booster_probe_rejects_unexpected_cells():
     print("a cell without a single NMOS gate on gp, or a missing cell, fails")
     with pytest.raises(MeasureError):
-        stab.boost_probe(CELLS, "ota_medium")
+        stab.boost_probe(CELLS, "ota_missing")
     twice = CELLS.replace("xn7b outn gn fn", "xn7b outn gp fn", 1)
     with pytest.raises(MeasureError):
         stab.boost_probe(twice, "ota_strong")

@@ -87,6 +87,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Untrimmed offset read 1.97 or 2.03 mV.** The pre-trim ramp moved 4 mV a clock, and one decision fell exactly on its zero, so any offset under 4 mV read 1.97 or 2.03 mV. The ramp now moves 0.5 mV a clock inside 4 mV, its zero falls halfway between two decisions, and the reading is the midpoint of the input at the first positive decision and one clock earlier. Known-answer tests now place the decisions on the clock, which the former ones did not.
 - **Trim on clkgen too slow for CI.** With clkgen and the macro's clock loads, lumped into one gate pair per phase that draws 2% less charge and gives the same gap and edges within 32 ps, a trim sample takes 8 to 11 minutes. CI therefore runs the trim on a kit-cell clock pair, and benches/trim_clkgen.sp runs it on clkgen outside CI.
 
+- **Signal steps left more of the A and D slow mode.** The settle testbench held one preset of equal 90 mV steps, which leaves 0.45 per mille of A's and D's steps at 100 ns at ss_cold. The steps of the chain's tone leave 1.0 to 3.2 per mille, because the share that the slow mode of the A and D loop (about 15.5 ns at ss_cold) carries depends on the whole step vector, and D took 117.4 ns at ss_cold (signoff sim of settle at 005c5ce). settle now adds three held clocks of the tone. Scaling every current of the OTA for A and D gave 96.7 ns at 1.25 times and 78.1 ns at 1.5 times, but cost up to 0.3 mW at tt. Paying for it with F at half size cost F its margins (pm_boost 58.6 degrees at ff, 1.32 V, -20 C), because its smaller cascodes sped up the booster. The fix scales the pair, the tail and the sinks only, by 1.4 for A and D and 0.4 for F (ota_medium), and keeps the cascodes, tops and boosters. D then settles in 83.9 ns and E in 84.4 ns at ss_cold, and pm_dm rises to 76.5 degrees at ff_hot.
+
 ## Error model
 
 - **Noise counted twice.** The first noise estimate added kT/C of both phases of every switched branch to the whole output noise of each OTA's transfer-phase .noise run, and read 1261 uV at tt. The .noise run already holds the thermal noise of the transfer-phase switches, and only the charge that the switched branches take away stays in the state, a share Rs/(1 + Ru + Rs) of the OTA's output noise. The model now adds kT/C of the sampling phase only and that share of the OTA noise, and reads 557 uV at ss_cold and 763 uV at ff_hot.
