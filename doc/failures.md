@@ -92,7 +92,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Error model
 
 - **Noise counted twice.** The first noise estimate added kT/C of both phases of every switched branch to the whole output noise of each OTA's transfer-phase .noise run, and read 1261 uV at tt. The .noise run already holds the thermal noise of the transfer-phase switches, and only the charge that the switched branches take away stays in the state, a share Rs/(1 + Ru + Rs) of the OTA's output noise. The model now adds kT/C of the sampling phase only and that share of the OTA noise, and reads 557 uV at ss_cold and 763 uV at ff_hot.
-- **Planted cascode fault not caught.** With the PMOS cascodes of ota_strong cut from 0.5 to 0.13 um, A, D and F keep 73.4, 71.0 and 72.8 dB at tt, ss_cold and ff_hot, because the boosted NMOS side and the fold sinks set much of the output resistance. The NMOS cascodes cut give 73.5, 75.3 and 71.3 dB, both pairs cut 71.1 dB at tt, and the booster mirrors cut to 0.13 um 70.1 dB at tt (OTA block runs on patched copies at 20ddd2d and 7a504d7). The model's window margin stays at about 0.125 dB with A, D and F at 71 dB and falls under zero only below about 54 dB. The design keeps its gain, so the fault stays in as a listed miss. A length slip in the PMOS current sources under the cascodes (1 um drawn as 0.13 um) does collapse the gain, to about 20 dB at tt, and the model reads -14.4 dB of window margin at tt and -28.4 dB at ff_hot, with 0.131 dB at ss_cold, where the OTA still works (signoff sim runs of the model testbench on a patched copy of eed0133). It is planted as well, and the sign-off run of c454327 catches it.
+- **Planted cascode fault not caught.** With the PMOS cascodes of the former ota_strong, which F shared, cut from 0.5 to 0.13 um, A, D and F kept 73.4, 71.0 and 72.8 dB at tt, ss_cold and ff_hot, because the boosted NMOS side and the fold sinks set much of the output resistance. The NMOS cascodes cut give 73.5, 75.3 and 71.3 dB, both pairs cut 71.1 dB at tt, and the booster mirrors cut to 0.13 um 70.1 dB at tt (OTA block runs on patched copies at 20ddd2d and 7a504d7). The model's window margin stays at about 0.125 dB with A, D and F at 71 dB and falls under zero only below about 54 dB. The design keeps its gain, so the fault stays in as a listed miss. A length slip in the PMOS current sources under the cascodes (1 um drawn as 0.13 um) does collapse the gain, to about 20 dB at tt, and the model reads -14.4 dB of window margin at tt and -28.4 dB at ff_hot, with 0.131 dB at ss_cold, where the OTA still works (signoff sim runs of the model testbench on a patched copy of eed0133). It is planted as well, and the sign-off run of c454327 catches it. With the present ota_strong, used by A and D only, the cascode cut leaves 74.7 dB at tt (signoff sim of stab on a patched copy of 34786c9).
 - **Two block runs side by side.** signoff sim refuses a second run in the same build folder, so runs beside each other take their own --out folder.
 - **Duplicate element names.** The OTA block decks named the detector's resistor and the DC servo's resistor both rsp, and ngspice stopped. The servo elements are now rservo and bservo.
 - **KLU and .noise.** The corner header sets KLU, which ngspice refuses for .noise. The noise decks include a copy of the header without it.
