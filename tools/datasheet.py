@@ -227,15 +227,19 @@ def plot_response(run_dir, out, corners=CORNERS, samples=200):
 
 
 def plot_settling(run_dir, out, corners=CORNERS):
-    """Error of A, D and F against their final step through the held transfer phase."""
+    """Error of A, D and F against their final step in the tone clock where D settles last."""
     names = [f"x{k}{h}" for k in range(1, 7) for h in "pn"] + ["p1", "p2"]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=90)
     for k, corner in enumerate(corners):
-        path = Path(run_dir) / "settle" / corner / "settle.dat"
+        path = Path(run_dir) / "settle" / corner / measure.SETTLE_RUNS["tone"]
         vdd = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}[corner]
         time, waves = measure.read_wrdata(path, names)
-        hold_one = measure.phase_window(time, waves["p1"], vdd)
-        start, end = measure.phase_window(time, waves["p2"], vdd, after=hold_one[1])
+        d_output = waves["x3p"] - waves["x3n"]
+        transfers = [(measure.settle_time(time, d_output, start, end)[0], start, end)
+                     for name, _, start, end in measure.transfer_steps(time, waves, vdd) if name == "d"]
+        if not transfers:
+            raise DatasheetError(f"{path}: no step of D clears the floor")
+        _, start, end = max(transfers)
         for style, (name, state) in zip(("-", "--", ":"), (("A", "x1"), ("D", "x3"), ("F", "x5"))):
             output = waves[state + "p"] - waves[state + "n"]
             before, final = np.interp([start, end - 5e-9], time, output)
@@ -316,10 +320,7 @@ def main(argv=None):
         "Rows not run: " + (", ".join(missing) if missing else "none") + ".",
         "### Crossings",
         "Each block's shortest testbench and the model at the crossings of the supply, temperature and passive "
-        "ranges, copied from doc/crossings.md and doc/crossings_model.md, which name the runs that made them. "
-        "Those runs predate the whole-path trim (the filter's input select, the slicer without calibration "
-        "switches, and the trim, settle and reject testbenches that follow from them) and have not been run again "
-        "since.",
+        "ranges, copied from doc/crossings.md and doc/crossings_model.md, which name the runs that made them.",
         crossings,
     ])
     write(args.datasheet, text)

@@ -19,10 +19,10 @@ The filter is a doubly terminated ladder built from six Euler integrators, after
 
 The slicer trims the whole signal path. Through reset and the trim search the filter's inputs sample vcmo (design/input_mux.spice, selected by ready), and the latch reads the F outputs directly, so the search cancels the filter's own DC offset at x5, which the offsets of the E, G and B amplifiers leave there, together with the latch's offset, at F's own common mode. rst_n must therefore stay low for 35 us after the supply starts, until the filter's common modes have recovered and its DC has settled.
 
-The OTA currents are copies of a constant-gm beta multiplier. In the strong OTAs (A, D and F) the common-mode loop trims part of the input pair's tail, and fixed tops from the bias set the branch current. The trim current is about 60% a resistor current, (vdd - Vgs)/R, and 40% the current difference of a small copy of the latch input pair with its gates spread by vdd/12, so that it follows the latch pair's gm over process and temperature and the trim step stays in its window at every corner and crossing.
+The OTA currents are copies of a constant-gm beta multiplier. A, D and F transfer together through the unswitched A4, D1, D2 and F3, and the slowest mode of that coupled transfer, in which A and D move against each other, follows the input-pair gm of A and D. A and D therefore use the strong OTA (a 670u/0.18u pair, 360 uA at tt), F, with 9 units on its summing node against 41 on that of A, the medium OTA (a 200u/0.18u pair, 100 uA), and B, E and G the light OTA. In the strong and medium OTAs the common-mode loop trims part of the input pair's tail, and fixed tops from the bias set the branch current, with the same cascodes, tops and boosters in both. The trim current is about 60% a resistor current, (vdd - Vgs)/R, and 40% the current difference of a small copy of the latch input pair with its gates spread by vdd/12, so that it follows the latch pair's gm over process and temperature and the trim step stays in its window at every corner and crossing.
 ```
 
-An error model (shimmer/model.py) rebuilds the filter's response from the extracted capacitances with each OTA's DC gain and transfer-phase noise, the coupled settling of the settle testbench and the trim step, all simulated at the same corner by the model testbench itself, and draws unit mismatch unit by unit over fixed seeds. It also carries each OTA's input offset and the latch's offset, from block mismatch runs at the corner, through the ladder's DC response into the controller's search, and prints the offset left at the decision. The agree testbench compares its 400 kHz gain with a preset transistor run of the filter alone. The trim controller is placed and routed by the kit's stock OpenROAD flow (tools/flow.sh), timed at the slow and fast Liberty corners with a 5% derate, and its routed netlist runs the logic testbench in Icarus. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner and crossing with the run that made it.
+An error model (shimmer/model.py) rebuilds the filter's response from the extracted capacitances with each OTA's DC gain and transfer-phase noise, the coupled settling of the settle testbench's tone clocks and the trim step, all simulated at the same corner by the model testbench itself, and draws unit mismatch unit by unit over fixed seeds. It also carries each OTA's input offset and the latch's offset, from block mismatch runs at the corner, through the ladder's DC response into the controller's search, and prints the offset left at the decision. The agree testbench compares its 400 kHz gain with a preset transistor run of the filter alone. The trim controller is placed and routed by the kit's stock OpenROAD flow (tools/flow.sh), timed at the slow and fast Liberty corners with a 5% derate, and its routed netlist runs the logic testbench in Icarus. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner and crossing with the run that made it.
 
 ## Results
 

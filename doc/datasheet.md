@@ -33,11 +33,11 @@ The filter's passband is 200 to 600 kHz at the 4 MHz clock, and its response sca
 
 ## Performance
 
-Each figure names its source. Transistor figures come from ngspice runs of the schematic with the extracted unit array (chain, reject, settle, stab) or of the schematic alone (every other testbench). Model figures come from the error model (shimmer/model.py), whose parameters come from block simulations at the same corner in the same run: each OTA's DC gain and .noise in its transfer phase, the coupled settling of the settle testbench, and the trim step, with the ratios read from the extracted array.
+Each figure names its source. Transistor figures come from ngspice runs of the schematic with the extracted unit array (chain, reject, settle, stab) or of the schematic alone (every other testbench). Model figures come from the error model (shimmer/model.py), whose parameters come from block simulations at the same corner in the same run: each OTA's DC gain and .noise in its transfer phase, the coupled settling of the settle testbench's tone clocks, and the trim step, with the ratios read from the extracted array.
 
-The error model builds the ladder's z-domain equations from the extracted capacitances and adds, for each integrator, the finite DC gain of its OTA (the summing node sits at -x/A at the end of a transfer), the share of each transfer's step still missing 100 ns into the phase, and the per-clock noise that kT/C of the sampling phase and the OTA's transfer-phase .noise leave in the state. Unit mismatch of 1% over the square root of the unit area in um2 is drawn unit by unit over 400 fixed-seed samples. The model's noise figure is an estimate, because ngspice has no periodic noise analysis. The residual slicer offset after trim is half the trim step at most, from a trim step run at the corner.
+The error model builds the ladder's z-domain equations from the extracted capacitances and adds, for each integrator, the finite DC gain of its OTA (the summing node sits at -x/A at the end of a transfer), the share of each transfer's step still missing 100 ns into the phase (fitted by least squares over the tone clocks, because in the coupled A, D and F transfer that share follows the whole step vector), and the per-clock noise that kT/C of the sampling phase and the OTA's transfer-phase .noise leave in the state. Unit mismatch of 1% over the square root of the unit area in um2 is drawn unit by unit over 400 fixed-seed samples. The model's noise figure is an estimate, because ngspice has no periodic noise analysis. The residual slicer offset after trim is half the trim step at most, from a trim step run at the corner.
 
-The offset at the decision comes from the model too. Block runs at the corner with the kit's mismatch models give the input offsets of 24 copies of each OTA in unity feedback and the thresholds of six latch copies at F's common mode. The model draws each integrator's offset from the rms of its kind and carries it to the F output along the ladder's DC response (+3.27 from E, -4.06 from G, -0.21 from B, zero from A, D and F), adds the latch's offset, and runs the controller's search on that sum from the release of rst_n at 35 us. decision_offset is the largest offset left over 400 samples, and decision_offset_noise the same with the filter's sampled noise in every vote.
+The offset at the decision comes from the model too. Block runs at the corner with the kit's mismatch models give the input offsets of 16 strong, 8 medium and 24 light OTA copies in unity feedback and the thresholds of six latch copies at F's common mode. The model draws each integrator's offset from the rms of its kind and carries it to the F output along the ladder's DC response (+3.27 from E, -4.06 from G, -0.21 from B, zero from A, D and F), adds the latch's offset, and runs the controller's search on that sum from the release of rst_n at 35 us. decision_offset is the largest offset left over 400 samples, and decision_offset_noise the same with the filter's sampled noise in every vote.
 
 The tables and curves below are still those of the sign-off run of c454327, made before the whole-path trim. The sign-off run of the present design (ee61a79) lost its reject run at ss_cold to a simulator stop, so tools/datasheet.py, which needs every corner's tone gains for the response curve, could not write them again. That run's figures are in the README, and the decision offset of this design is 1.58, 1.66 and 1.80 mV at tt, ss_cold and ff_hot (model, the same run).
 
@@ -177,7 +177,7 @@ Each block's shortest testbench and the model at the crossings of the supply, te
 
 ![Filter response: integer ratios, the model's mismatch band at each corner, and the transistor tone points](datasheet_response.png)
 
-![Coupled settling of A, D and F through a held transfer phase](datasheet_settling.png)
+![Coupled settling of A, D and F in the tone clock where D settles last](datasheet_settling.png)
 
 ![Slicer offset before and after trim over the mismatch samples](datasheet_trim.png)
 
