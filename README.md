@@ -61,7 +61,7 @@ The chain's tone now enters a quiet filter at ready, because the filter's inputs
 
 The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. The macro configuration ends in SIGNOFF FAIL, because of the stopped reject run above. Three of its four planted faults are caught: the cut start-up device, the reversed trim bit order, and the strong OTA's PMOS current sources drawn at the kit's minimum length, which the model's window figure reads. The fourth, the strong OTA's PMOS cascodes drawn at the minimum length, is not caught, because gain boosting keeps A, D and F above 71 dB and the window figure needs them below about 54 dB. It stays in as a listed miss. pytest passed in the same run (377 passed, 1 listed miss, the A1 sign flip).
 
-The whole-path trim is checked outside CI too. From a dead supply the common modes settle 7.0 us after a 1 us ramp at ss_cold and 5.5 us at ff_hot (doc/powerup.md), and the powerup testbench stops at tt (powerup_tt_stop on signoff/pending). The trim on clkgen met both rows at all 30 samples (doc/trim_clkgen.md). The whole macro with mismatch from a dead supply ran at ss_cold only, and read -2.42 and +1.42 mV at the decision for its two seeds, the first outside the model's 1.66 mV (doc/macro_offset.md, macro_offset on signoff/pending).
+The whole-path trim is checked outside CI too. From a dead supply the common modes settle 7.0 us after a 1 us ramp at ss_cold and 5.5 us at ff_hot (doc/powerup.md), and the powerup testbench stops at tt (powerup_tt_stop on signoff/pending). The trim on clkgen met both rows at all 30 samples (doc/trim_clkgen.md). The whole macro with mismatch from a dead supply ran at ss_cold only, and read -2.42 and +1.42 mV at the decision for its two seeds, the first outside the model's 1.66 mV (doc/macro_offset.md, macro_offset on signoff/pending). The power-up and whole-macro runs were made with the former OTAs, before A and D moved to the strong OTA and F to the medium one, and have not been run again (outside_stale on signoff/pending).
 
 The model puts the guard that the chosen set needs (the finite-gain and settling cost plus three sigma of unit mismatch) at 0.035 to 0.039 dB over the three corners, inside the 0.1 dB guard of the ratio search, and 400 mismatch samples at each corner all pass the window and the stopband. At the five crossings the model reads 0.125 to 0.134 dB of window margin and 33.0 dB of stopband (doc/crossings_model.md). At ss_cold the transistors lose about 0.21 dB at 400 kHz against the integer-ratio response while the model predicts 0.01 dB of it, and the cause is not found yet (doc/design_review.rst, M6).
 
@@ -73,7 +73,7 @@ In clocked operation the CMFB holds each output common mode within a few tens of
 
 The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 68 to 70 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. These figures are printed by shimmer/ratio_search.py in the same run.
 
-The crossings of the supply, temperature and passive ranges are in doc/crossings.md, written by `make crossings` (tools/crossings.py) from runs of the same circuit: settle, trim and reject at 7bb4dba, and stab, startup, clkgen, trim_step and trim_drift at faa9d10, whose testbenches and blocks for those runs are the same. The model's crossings are in doc/crossings_model.md, from runs at f210760. Every testbench ran to its end at every crossing and every row is met there, but for the noise stretch row. The worst figures are 82.3 ns of settling at ss, 1.08 V, 85 C, 66.1 degrees of differential margin at ff, 1.32 V, -20 C, 1.75 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples and 65.7 dB of rejection at ss, 1.08 V, -20 C with fast passives. The reject crossings were read on the p1 edge, before the held reading above. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
+The crossings of the supply, temperature and passive ranges are in doc/crossings.md and, for the model, doc/crossings_model.md, written by `make crossings` (tools/crossings.py) from runs at 34786c9, whose circuit and testbenches are those of this design. Every row is met at every crossing where its testbench ran to its end, but for the noise stretch row. The reject testbench stopped with 'timestep too small' at node vinp at ss, 1.08 V, 85 C (1.41 us) and at ff, 1.32 V, -20 C (2.40 us), the input select's open fault that rejection1m lists. The worst figures are 63.8 ns of settling at ss, 1.08 V, 85 C, 75.9 degrees of differential margin and 65.5 degrees of booster margin at ff, 1.32 V, -20 C, 1.25 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples, 61.1 dB of rejection at ss, 1.08 V, -20 C with fast passives and 0.125 dB of model window margin at ff, 1.08 V, 85 C. There F's OTA keeps 70.1 dB of DC gain and the light OTAs 70.5 dB, the least of any crossing. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
 
 ![z-domain response of the chosen set](doc/response.png)
 
