@@ -57,7 +57,7 @@ Every figure below comes from the sign-off run of commit ee61a79: `bash .ci/run`
 | flow_violations | 0 | 0 | | | flow |
 | flow_gate (own row, missed) | 0 clocks | 2 clocks | | | flow |
 
-The chain's tone now enters a quiet filter at ready, because the filter's inputs sample vcmo until then, and its gain is fitted together with the ladder's own modes. Its gain400 figures are therefore 0.005 to 0.05 dB above those of the former chain, which started from the steady state. The reject, settle and agree testbenches run the top cell without its controller, held as after ready. Every testbench runs at ngspice's default trtol of 7 (signoff/shimmer_wake.toml gives the comparison that allowed it).
+The chain's tone now enters a quiet filter at ready, because the filter's inputs sample vcmo until then, and its gain is fitted together with the ladder's own modes. Its gain400 figures are therefore 0.005 to 0.05 dB above those of the former chain, which started from the steady state. The reject, settle and agree testbenches run the top cell without its controller, held as after ready. chain and trim, which hold the controller's d_cosim, run at trtol 1, to which ngspice cuts its default of 7 when an XSPICE device is present, and the other testbenches at 7.
 
 The array configuration (signoff/cap_array.toml) ends in SIGNOFF PASS in the same run: DRC and LVS are clean, the planted wiring fault is caught by LVS, and the window margin of the extracted array stays above zero at every corner. The macro configuration ends in SIGNOFF FAIL, because of the stopped reject run above. Three of its four planted faults are caught: the cut start-up device, the reversed trim bit order, and the strong OTA's PMOS current sources drawn at the kit's minimum length, which the model's window figure reads. The fourth, the strong OTA's PMOS cascodes drawn at the minimum length, is not caught, because gain boosting keeps A, D and F above 71 dB and the window figure needs them below about 54 dB. It stays in as a listed miss. pytest passed in the same run (377 passed, 1 listed miss, the A1 sign flip).
 

@@ -105,6 +105,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Tone testbenches
 
 - **Gain read on the p1 edge.** chain and reject read the F output at the crossing of p1's falling edge, where the slicer's kickback moves it by up to 0.5 mV with the signal. The reading then sat 0.11 to 0.18 dB above the held value, so the chain's distance from the integer-ratio gain read 0.005 to 0.044 dB where the held value is 0.06 dB at tt and 0.21 dB at ss_cold. Both testbenches, and agree, now read the output 10 ns before the edge, where it holds. The held reading is stable from 1 to 60 ns before the edge.
+- **Chain stop at ff_hot with the relaxed truncation tolerance.** With xtrtol=7 set in the configuration, the chain with the strong OTA of A and D and the medium OTA of F stopped with 'timestep too small' (cause unrecorded) at 5.40 us at ff_hot, 6.5 ns after a falling clock edge, where p2 rises during the trim search (sign-off run of 376c779). The chain deck cut to 5.6 us is the shortest deck found, and it stops at the same instant. At ngspice's own trtol of 1 for decks with XSPICE devices it runs past that point to its end. xtrtol=7 is withdrawn again, as after X5, and the cause of the sensitivity is not found.
 - **Agree stop at ss_cold.** The agree deck with a 2 ns print step stopped with 'timestep too small' at 2.906 us at ss_cold, on a node inside clkgen's clock buffer, with ngspice's default trtol. With the 1 ns step that chain uses it runs to its end, and a 2 ns step with trtol 1 gives the same gain within 0.001 dB. The deck keeps 1 ns. The stop was not reduced to a shorter deck.
 - **Short tone runs and the preset.** A plain tone fit over two periods moved by up to 0.03 dB with the start of the fit window, because the preset leaves the filter's own modes ringing. agree fits the tone together with an offset and the ladder's own modes, which holds the figure within about 0.003 dB for fit windows starting 0.1 to 1.0 us in.
 
