@@ -195,7 +195,7 @@ The plan was reviewed before design work by working concrete cases through it by
    * - M6
      - The transistors lose about 0.21 dB at 400 kHz against the integer-ratio response at ss_cold, and the error model, with the OTAs' DC gain and the coupled settling of the settle testbench, predicts only 0.01 dB of it. agree reads 0.20 dB at ss_cold against 0.3 dB.
      - moderate
-     - Not found yet. The settling error 100 ns into the transfer is 4e-4 at ss_cold. The input sampling through the detector's 20 kOhm is not the cause either: the agree deck with a 50 mV DC input in place of the tone (two changed lines, run at 9415c98 outside the project's testbenches) reads the input 1.2% low at tt and 1.4% low at ss_cold 10 ns before p1 falls, nearly the same at both corners. The model leaves out whatever makes the difference.
+     - Not found yet. The settling error 100 ns into the transfer, fitted over the settle testbench's tone clocks, is at most 8.3e-5 at ss_cold. The input sampling through the detector's 20 kOhm is not the cause either: the agree deck with a 50 mV DC input in place of the tone (two changed lines, run at 9415c98 outside the project's testbenches) reads the input 1.2% low at tt and 1.4% low at ss_cold 10 ns before p1 falls, nearly the same at both corners. The model leaves out whatever makes the difference.
      - agree at every corner
 
    * - V7
