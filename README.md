@@ -75,7 +75,7 @@ In clocked operation the CMFB holds each output common mode within a few tens of
 
 The chosen set has a window margin of 0.149 dB, 0.049 dB inside the guarded window, and 32.8 dB of attenuation at 100 kHz. F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2 put the upper transmission zero exactly on 1 MHz, so rejection1m is met by an integer coincidence, as the 64.5 to 72.4 dB above show. The transition band is softer than the ideal set's: 20.1 dB at 800 kHz and 31.2 dB at 900 kHz, against 22.8 and 54.7 dB. Above 1 MHz the set keeps at least 35.7 dB. These figures are printed by shimmer/ratio_search.py in the same run.
 
-The crossings of the supply, temperature and passive ranges are in doc/crossings.md and, for the model, doc/crossings_model.md, written by `make crossings` (tools/crossings.py) from runs at 34786c9, whose circuit and testbenches are those of this design. Every row is met at every crossing where its testbench ran to its end, but for the noise stretch row. The reject testbench stopped with 'timestep too small' at node vinp at ss, 1.08 V, 85 C (1.41 us) and at ff, 1.32 V, -20 C (2.40 us), the input select's open fault that rejection1m lists. The worst figures are 63.8 ns of settling at ss, 1.08 V, 85 C, 75.9 degrees of differential margin and 65.5 degrees of booster margin at ff, 1.32 V, -20 C, 1.25 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples, 61.1 dB of rejection at ss, 1.08 V, -20 C with fast passives and 0.125 dB of model window margin at ff, 1.08 V, 85 C. There F's OTA keeps 70.1 dB of DC gain and the light OTAs 70.5 dB, the least of any crossing. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
+The crossings of the supply, temperature and passive ranges are in doc/crossings.md and, for the model, doc/crossings_model.md, written by `make crossings` (tools/crossings.py) from runs at 34786c9, whose circuit and testbenches are those of this design. At that commit xtrtol=7 was still set, so the trim crossings, whose testbench holds the controller's d_cosim, ran at trtol 7, where CI now runs trim at 1. Every row is met at every crossing where its testbench ran to its end, but for the noise stretch row. The reject testbench stopped with 'timestep too small' at node vinp at ss, 1.08 V, 85 C (1.41 us) and at ff, 1.32 V, -20 C (2.40 us), the input select's open fault that rejection1m lists. The worst figures are 63.8 ns of settling at ss, 1.08 V, 85 C, 75.9 degrees of differential margin and 65.5 degrees of booster margin at ff, 1.32 V, -20 C, 1.25 mV after trim, a trim step of 2.79 to 3.71 mV over 10 samples, 61.1 dB of rejection at ss, 1.08 V, -20 C with fast passives and 0.125 dB of model window margin at ff, 1.08 V, 85 C. There F's OTA keeps 70.1 dB of DC gain and the light OTAs 70.5 dB, the least of any crossing. The supply-drift testbench moves the supply by 0.12 V after the trim, and the threshold then moves by up to 4.0 mV at the end codes, which is on signoff/pending with every other open item and its reason. CI prints that list.
 
 ![z-domain response of the chosen set](doc/response.png)
 
