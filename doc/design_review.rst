@@ -214,7 +214,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The powerup testbench starts the filter, clocks, bias and references from a dead supply with no preset, and prints when vcmo, vcmi and every output common mode stay within 5 mV of their final values (doc/powerup.md). From a 1 us ramp the last of them settles 7.0 us after the ramp at ss_cold and 5.5 us at ff_hot. The model gives the DC settling: three sigma of x5's DC stays within 0.25 mV 24.0 us after the filter starts, at each corner. At tt the powerup testbench stops with 'timestep too small' before its end (powerup_tt_stop on signoff/pending), so tt has no figure. The minimum reset time is therefore 35 us after the supply starts to rise, which the README's port table and the datasheet give, and the model's decision offset is computed with the filter starting 8 us and the search 35 us after the supply.
      - make powerup (outside CI, doc/powerup.md), model (dc_settle_us), make macro_offset
    * - T3
-     - The search decides each bit by five votes on x5, and x5 carries the filter's sampled noise, 1.02 mV rms at tt in the model. The model's search with that noise in every vote leaves up to 2.93 mV at the decision over 400 samples at tt (1.11 mV rms), against 1.57 mV without noise.
+     - The search decides each bit by five votes on x5, and x5 carries the filter's sampled noise, 1.00 mV rms at tt in the model. The model's search with that noise in every vote leaves up to 2.87 mV at the decision over 400 samples at tt (1.09 mV rms), against 1.58 mV without noise (sign-off run of 23d8f96).
      - moderate
      - Not fixed. Seven votes a bit would fit the 40-clock limit (36 clocks) and would need a change of the controller. The figure is printed as the stretch row decision_offset_noise.
      - model (decision_offset_noise), trim_noise on signoff/pending

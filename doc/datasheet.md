@@ -203,7 +203,7 @@ These limits of the current design are known and are listed on signoff/pending o
 - The upper transmission zero lies exactly on 1 MHz, because F3/F = 1/3, F2/F = 4/3 and G2/G = 1/2. The transition band is therefore softer than the ideal set's, with 20.1 dB at 800 kHz and 31.2 dB at 900 kHz against 22.8 and 54.7 dB, as printed by shimmer/ratio_search.py.
 - The filter does not reject signals near 4 MHz and its multiples.
 - Simulations of the filter with its input select stop now and then with 'timestep too small' near a clock edge: the reject testbench at ss, 1.08 V, 85 C and at ff, 1.32 V, -20 C (make crossings at 34786c9), and the power-up testbench at tt. The cause is not found yet.
-- The search decides each bit on five votes, and the filter's own noise at the F output (about 1 mV rms by the model) moves some of those votes. The model's search with that noise leaves up to about 2.9 mV at the decision over 400 samples, against 1.6 to 1.7 mV without it (decision_offset_noise and decision_offset). More votes would narrow that tail only slowly (review case T3).
+- The search decides each bit on five votes, and the filter's own noise at the F output (about 1 mV rms by the model) moves some of those votes. The model's search with that noise leaves up to 2.5 to 3.5 mV at the decision over 400 samples, against 1.6 to 1.8 mV without it (decision_offset_noise and decision_offset in the table above). More votes would narrow that tail only slowly (review case T3).
 - A supply that moves by 0.12 V after the trim moves the latch threshold at the end codes by up to 4.0 mV (benches/trim_drift.sp, make crossings).
 - rst_n is not synchronised to the clock inside the macro. A release within the recovery window of a rising p2 edge can leave some of the controller's flip-flops in reset for one clock longer than others.
 - The error model reads about 0.2 dB more gain at 400 kHz than the transistor run at ss_cold (agree), and the mechanism of that difference has not been identified.
